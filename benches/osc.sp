@@ -1,0 +1,28 @@
+* finosc osc bench: whole circuit from enable, high range, nominal code
+* ---------------------------------------------------------------------------
+* osc.sp                 enable to settled tone, high range
+* ---------------------------------------------------------------------------
+.param code = 55
+.param rng  = 1
+.param ten  = 1u
+.param hold = 0
+.param tsw  = 1
+.include benches/harness.sp
+
+.control
+save v(out) i(vsup) v(xdut.vcm) v(xdut.xagc.gate) v(xdut.x)
+tran 5n 80u 0 5n
+
+meas tran idd_avg avg i(vsup) from=60u to=80u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+
+meas tran gate_avg avg v(xdut.xagc.gate) from=60u to=80u
+meas tran vcm_avg  avg v(xdut.vcm)       from=60u to=80u
+let tri_vsg_mv = (vcm_avg - gate_avg)*1e3
+echo "tri_vsg_mv = $&tri_vsg_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat v(out)
+.endc

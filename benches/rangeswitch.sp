@@ -1,0 +1,36 @@
+* finosc rangeswitch bench: live range change in each direction
+* ---------------------------------------------------------------------------
+* rangeswitch.sp         range change while running, held
+* ---------------------------------------------------------------------------
+.param code = 55
+.param rng  = 1
+.param ten  = 1u
+.param hold = 0
+.param tsw  = 1
+.include benches/harness.sp
+
+.control
+save v(out) v(hold) v(xdut.z2)
+set wr_singlescale
+set wr_vecnames
+
+* Z2 crest on the high range
+tran 5n 41u 0 5n
+meas tran crest max_at v(xdut.z2) from=40u to=41u
+let crest_us = crest*1e6
+echo "crest_us = $&crest_us"
+
+* high to low at that crest
+alterparam tsw = $&crest
+reset
+tran 10n 300u 0 10n
+wrdata switch_down.dat v(out) v(hold)
+
+* Low to high at a fixed time, because the low range leaves at most a
+* quarter of the high range's state on C2.
+alterparam rng = 0
+alterparam tsw = 240u
+reset
+tran 10n 300u 0 10n
+wrdata switch_up.dat v(out) v(hold)
+.endc

@@ -1,0 +1,64 @@
+* ---------------------------------------------------------------------------
+* finosc_core.spice      finosc oscillator core, top level
+* ---------------------------------------------------------------------------
+.subckt finosc_core VDD VSS VREF EN HOLD RANGE
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 OUT OUTQ
+
+* ---------------------------------------------------------------------------
+* Bias, references and hold
+* ---------------------------------------------------------------------------
+
+xbias VDD VSS VREF EN HOLD vcmq vkick vtop vbot holdi holdb
++     ibgm1 ibbuf1 ibbuf2 ibbufo ibvcm ibagc ibdac finosc_bias
+
+xvcm  VDD VSS vcmq vcm ibvcm finosc_vcmbuf
+
+* ---------------------------------------------------------------------------
+* Integrators
+* ---------------------------------------------------------------------------
+
+xdiba1 VDD VSS z1 OUTQ w1 vcmq ibgm1 ibbuf1 finosc_diba1
+
+xdiba2 VDD VSS w1 vcm z2 OUTQ vcmq ibbuf2
++      t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 finosc_diba2
+
+xdac   VDD VSS ibdac RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++      t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 finosc_dac
+
+* C1 and C2, 5 pF each, 20 times the Z-node parasitics
+xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50          $ 5.0 pF with 2 fF/um2
+xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50          $ 5.0 pF with 2 fF/um2
+
+* R1 = R1a + R1b, 18.3 kohm for gm1 R1 = 1.15, 85 % res_high_po by value
+xr1ah z1  r1am VSS sky130_fd_pr__res_high_po w=0.69 l=22.2  $ 10.9 kohm
+xr1ag r1am x    sky130_fd_pr__res_generic_po w=0.33 l=10.8  $ 1.9 kohm
+xr1bh x   r1bm VSS sky130_fd_pr__res_high_po w=0.69 l=9.3   $ 4.67 kohm
+xr1bg r1bm vcm  sky130_fd_pr__res_generic_po w=0.33 l=4.7   $ 0.83 kohm
+
+* ---------------------------------------------------------------------------
+* Amplitude loop and output
+* ---------------------------------------------------------------------------
+
+xagc  VDD VSS OUT vcm x vtop vbot vcmq holdi holdb ibagc finosc_agc
+
+xbufo VDD VSS z1 OUT OUT vcmq ibbufo finosc_bufo
+
+* ---------------------------------------------------------------------------
+* Hold switches
+* ---------------------------------------------------------------------------
+* Z1 is tied to vcm as well as Z2 to the kick level, because an unheld Z1
+* integrates gm1 times the held W2 and clips within a few microseconds.
+
+xhold2n z2 holdi vkick VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm against 5 uA
+xhold2p z2 holdb vkick VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pairs the nfet near 1 V
+xhold1n z1 holdi vcm   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm against 10 uA
+xhold1p z1 holdb vcm   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pairs the nfet near 1 V
+
+* Estimated wire loads
+cwire_z1 z1 VSS 30f
+cwire_z2 z2 VSS 30f
+cwire_w1 w1 VSS 20f
+cwire_w2 OUTQ VSS 20f
+cwire_vcm vcm VSS 40f
+
+.ends finosc_core

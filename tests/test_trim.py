@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# test_trim.py           trim search on synthetic f(code)
+# ---------------------------------------------------------------------------
+import pytest
+
+from finosc import trim
+
+
+def law(scale, offset=110, alpha=0.75):
+    """f(code) of the squared DAC, scaled so that code 55 gives scale MHz."""
+    return lambda code: scale * 1e6 * ((offset + code) / (offset + 55)) ** alpha
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 55), (0.80, 113), (1.30, 5)])
+def test_search_finds_the_nearest_code(scale, expected):
+    curve = law(scale)
+    found = trim.search(curve)
+    best = min(range(128), key=lambda code: abs(curve(code) - 1e6))
+    assert found.code == best
+    assert abs(found.code - expected) <= 1
+    assert abs(found.error_pct) < 0.4
+    assert len(found.measured) <= 12
+
+
+def test_error_sign_follows_frequency():
+    found = trim.search(lambda code: 1e6 * (1 + (code - 60.3) * 0.006))
+    assert found.code == 60
+    assert found.error_pct == pytest.approx(-0.18, abs=1e-6)
+    found = trim.search(lambda code: 1e6 * (1 + (code - 59.7) * 0.006))
+    assert found.code == 60
+    assert found.error_pct == pytest.approx(0.18, abs=1e-6)
+
+
+def test_target_beyond_last_code_fails():
+    with pytest.raises(trim.TrimRangeError, match="code 127"):
+        trim.search(law(0.70))
+
+
+def test_target_beyond_first_code_fails():
+    with pytest.raises(trim.TrimRangeError, match="code 0"):
+        trim.search(law(1.40))
+
+
+def test_a_step_backwards_near_the_target():
+    def curve(code):
+        frequency = 1e6 * (1 + (code - 64) * 0.005)
+        # code 64's step is lost, so 63 and 64 fall on each side of it
+        return frequency + (0.006e6 if code == 63 else 0.0)
+    found = trim.search(curve)
+    assert found.code in (63, 64)
+    assert abs(found.error_pct) <= 0.6
