@@ -11,12 +11,8 @@ class WaveformError(Exception):
     """A waveform file that is missing, empty, truncated or garbled."""
 
 
-def read(path, names, until=None):
-    """Columns of a table written with wr_singlescale and wr_vecnames, by name.
-
-    Every named column must be present, every row complete and finite, time
-    strictly rising, and the last sample at or after `until` when given.
-    """
+def table(path, names):
+    """Header and rows of a wrdata file, each row complete and finite."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -40,11 +36,27 @@ def read(path, names, until=None):
         if not all(math.isfinite(value) for value in values):
             raise WaveformError(f"{path}: line {number} holds a value that is not finite")
         rows.append(values)
+    return header, numpy.array(rows)
 
-    table = numpy.array(rows)
-    time = table[:, 0]
+
+def point(path, names):
+    """Values of an operating point written by wrdata, by name."""
+    header, rows = table(path, names)
+    if len(rows) != 1:
+        raise WaveformError(f"{path}: an operating point has one row, not {len(rows)}")
+    return {name: float(rows[0, header.index(name.lower())]) for name in names}
+
+
+def read(path, names, until=None):
+    """Columns of a table written with wr_singlescale and wr_vecnames, by name.
+
+    Every named column must be present, every row complete and finite, time
+    strictly rising, and the last sample at or after `until` when given.
+    """
+    header, rows = table(path, names)
+    time = rows[:, 0]
     if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
         raise WaveformError(f"{path}: time does not rise through the file")
     if until is not None and time[-1] < until * (1 - 1e-6):
         raise WaveformError(f"{path}: waveform ends at {time[-1]:.4g} s, before {until:.4g} s")
-    return {name: table[:, header.index(name.lower())] for name in names}
+    return {name: rows[:, header.index(name.lower())] for name in names}

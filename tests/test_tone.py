@@ -170,3 +170,13 @@ def test_damaged_files_fail(name, words):
 def test_missing_column_fails():
     with pytest.raises(wavefile.WaveformError, match="no column"):
         wavefile.read(CASES / "sine_1mhz.dat", ["time", "v(outq)"])
+
+
+def test_operating_point_reads_by_name():
+    values = wavefile.point(CASES / "op_point.dat", ["v(b)", "v(a)"])
+    assert values == {"v(b)": 0.5, "v(a)": 1.0}
+
+
+def test_waveform_is_no_operating_point():
+    with pytest.raises(wavefile.WaveformError, match="one row"):
+        wavefile.point(CASES / "sine_1mhz.dat", ["v(out)"])

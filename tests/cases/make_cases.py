@@ -19,7 +19,10 @@ def main():
     interleaved = list(lines)
     interleaved[300] = "Warning: timestep too small"
 
+    operating = [" a v(a) v(b)", " 1.0 1.0 0.5"]
+
     files = {
+        "op_point.dat":    operating,
         "sine_1mhz.dat":   lines,
         "empty.dat":       lines[:1],
         "truncated.dat":   lines[:502],

@@ -1,0 +1,137 @@
+* finosc stability bench: loop gain of the three buffers with their real loads
+* ---------------------------------------------------------------------------
+* stab.sp                return ratio from the closed-loop response
+* ---------------------------------------------------------------------------
+* Every buffer closes its own feedback inside the cell, where no source can be
+* inserted, so the loop is not broken. For a unity-gain follower H = T/(1 + T)
+* gives T = H/(1 - H). The core and output buffers are differential-difference
+* amplifiers with v tied to w, whose loop gain is T = Hz + Hq over
+* 1 - (Hz + Hq), where Hz and Hq are the closed-loop responses at w to Z and
+* to VCMQ. On copies of the cells with the feedback gate brought out to a pin,
+* this agreed with a 1 GH / 1 F break at the operating point within 1 degree.
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+
+vsup      vdd     0 {vdd}
+ibcore    vdd     ibncore 2u
+ibout     vdd     ibnout  2u
+ibvcm     vdd     ibnvcm  2u
+ibload    vdd     ibnload 2u
+vcmfoot   vcmfoot 0 1.0
+
+* ---------------------------------------------------------------------------
+* Core buffer with the 2:1 divider of gm2 and the N gate of gm1
+* ---------------------------------------------------------------------------
+
+vzcore    zcore   0 dc 1.0 ac 1
+vqcore    qcore   0 dc 1.0 ac 0
+xcore     vdd 0 zcore wcore wcore qcore ibncore finosc_buf
+
+xdivtop   wcore   tap     vcmfoot sky130_fd_pr__res_high_po  w=0.69 l=211
+xdivbot   tap     vcmfoot vcmfoot sky130_fd_pr__res_high_po  w=0.69 l=211
+xcdivtop  wcore   tap             sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcdivbot  tap     vcmfoot         sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgates   tap     0               sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+vgm1inp   gm1inp  0 1.0
+vgm1z     gm1z    0 1.0
+xgm1      vdd 0 gm1inp wcore gm1z ibnload finosc_gm1
+cwire_w   wcore   0 20f
+
+* ---------------------------------------------------------------------------
+* Output buffer with the pin load
+* ---------------------------------------------------------------------------
+
+vzout     zout    0 dc 1.0 ac 1
+vqout     qout    0 dc 1.0 ac 0
+xout      vdd 0 zout out out qout ibnout finosc_bufo
+cpin      out     0 10p
+rpin      out     0 100k
+
+* ---------------------------------------------------------------------------
+* Common-mode buffer with R1, C1 and the gate and well load
+* ---------------------------------------------------------------------------
+* R1 is built as in the core and returns through Z1, which C1 holds at AC
+* ground above a few hundred kHz. 3 pF stands for the 16 N gates of gm2, the
+* triode well and the wiring.
+
+vqvcm     qvcm    0 dc 1.0 ac 1
+xvcm      vdd 0 qvcm vcm ibnvcm finosc_vcmbuf
+
+xr1ah     z1      r1am 0 sky130_fd_pr__res_high_po    w=0.69 l=22.2
+xr1ag     r1am    x       sky130_fd_pr__res_generic_po w=0.33 l=10.8
+xr1bh     x       r1bm 0 sky130_fd_pr__res_high_po    w=0.69 l=9.3
+xr1bg     r1bm    vcm     sky130_fd_pr__res_generic_po w=0.33 l=4.7
+xc1       z1      0       sky130_fd_pr__cap_mim_m3_1   w=50 l=50
+vz1       z1src   0 1.0
+rz1       z1src   z1 1meg
+xcvcm     vcm     0       sky130_fd_pr__cap_mim_m3_1   w=38.5 l=38.5
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Closed-loop responses
+* ---------------------------------------------------------------------------
+
+ac dec 40 10k 1g
+let hzcore = v(wcore)
+let hzout = v(out)
+let hvcm = v(vcm)
+
+alter vzcore acmag=0
+alter vzout acmag=0
+alter vqvcm acmag=0
+alter vqcore acmag=1
+alter vqout acmag=1
+ac dec 40 10k 1g
+
+* ---------------------------------------------------------------------------
+* Loop gains and margins
+* ---------------------------------------------------------------------------
+
+let sumcore = ac1.hzcore + v(wcore)
+let sumout = ac1.hzout + v(out)
+let tcore = sumcore/(1 - sumcore)
+let tout = sumout/(1 - sumout)
+let tvcm = ac1.hvcm/(1 - ac1.hvcm)
+
+let tcoredb = db(tcore)
+let toutdb = db(tout)
+let tvcmdb = db(tvcm)
+let tcoreph = 180/pi*cph(tcore)
+let toutph = 180/pi*cph(tout)
+let tvcmph = 180/pi*cph(tvcm)
+
+let core_cross_hz = -1
+let out_cross_hz = -1
+let vcm_cross_hz = -1
+meas ac core_cross_hz when tcoredb=0 fall=1
+meas ac out_cross_hz when toutdb=0 fall=1
+meas ac vcm_cross_hz when tvcmdb=0 fall=1
+if core_cross_hz < 0 | out_cross_hz < 0 | vcm_cross_hz < 0
+  echo "Error: a loop gain never crossed 0 dB"
+  quit 1
+end
+meas ac core_phase_deg find tcoreph at=core_cross_hz
+meas ac out_phase_deg find toutph at=out_cross_hz
+meas ac vcm_phase_deg find tvcmph at=vcm_cross_hz
+
+let buf_core_pm_deg = 180 + core_phase_deg
+let buf_out_pm_deg = 180 + out_phase_deg
+let vcm_pm_deg = 180 + vcm_phase_deg
+let buf_core_dc_db = tcoredb[0]
+let buf_out_dc_db = toutdb[0]
+let vcm_dc_db = tvcmdb[0]
+
+echo "buf_core_pm_deg = $&buf_core_pm_deg"
+echo "buf_out_pm_deg = $&buf_out_pm_deg"
+echo "vcm_pm_deg = $&vcm_pm_deg"
+echo "buf_core_dc_db = $&buf_core_dc_db"
+echo "buf_out_dc_db = $&buf_out_dc_db"
+echo "vcm_dc_db = $&vcm_dc_db"
+.endc
+
+.end
