@@ -1,0 +1,84 @@
+=====================
+finosc design failures
+=====================
+
+Each failure met while designing finosc is kept here with its cause and fix,
+block by block. The runs named are the block benches at the corner given.
+
+1 gm1 transconductor
+====================
+
+1. A self-biased cascode load, with its resistor in the diode branch, left
+   the input device 75 mV of drain-source voltage at slow_cold and gave
+   0.88 % HD3 (gm1 bench). A wide-swing cascode biased from its own 2 uA
+   branch raised it to 289 mV.
+2. With a 0.5 um mirror the cascode's mirror device sat in triode and the
+   output conductance at Z was 2.8 uS. An L = 1 um mirror with cascodes of
+   twice its width, each in a well tied to its source, gave 0.86 uS.
+3. Body effect multiplies the degeneration by n, so gm1 came to 56.6 uS
+   against 62.8 uS. Rs was shortened to 25.3 kohm.
+
+2 Trim DAC and gm2
+==================
+
+1. A resistor-biased pfet cascode in the second DAC went into triode,
+   because its drop grows with I1 while the pfet_01v8_lvt Vsg is only
+   0.25 V at fast_hot. The code 0 tail read 38 % high and the span 1.60.
+   pfet_01v8 units under pfet_01v8_lvt cascodes, with no resistor, fixed it.
+2. DC sweeps of the DAC fall back to gmin stepping at every point under the
+   kit's compatibility mode, about 10 s a code. The dac bench ramps the input
+   slowly in a transient instead, 35 to 45 s a corner.
+3. 16 kohm of degeneration in each segment leg cut the span more than the
+   step (span 1.69, step 0.735 %) and was taken out again.
+4. Measured at 1 MHz, the low-range gm read 1.2 % high, because the open
+   tails couple the divider tap into the tail gate line. The gm2 bench
+   measures the low range at 250 kHz, where the ratio is 1/16 exactly.
+5. With the bias block's own current of 1.45 uA at slow_cold in place of a
+   fixed 2 uA, the segments run deeper in weak inversion at code 0, and the
+   step there was 0.809 % with an offset of 110 units. The offset was raised
+   to 115 units (second DAC diode 170), which gave 0.774 % and a span of
+   1.86 at slow_cold (dac bench, slow_cold). The dac bench now takes its
+   reference from finosc_bias.
+
+3 Buffers
+=========
+
+1. A mismatch in current density between the first-stage mirror and the
+   output pfet left 30 nA of offset current, which the compressed pair Gm
+   turned into 0.57 % HD2. The drive pfet now runs at the mirror's density
+   with the same L.
+2. Undegenerated weak-inversion pairs must carry the Miller current at the
+   zero crossings and lose half their Gm toward the crest, which left 0.3 to
+   0.5 % HD3. 100 kohm of degeneration per pair brought it to 0.04 %.
+3. Unequal common-mode swings of the two pairs gave 0.13 % HD2 through body
+   effect. Each core-buffer pair now has its body on the middle of its
+   degeneration, in a p-well of its own. The output buffer keeps its body on
+   VSS, where the same change raised HD2.
+4. The 200 kohm divider load of gm2 lowered the core buffer's gain by 1.4 %
+   at fast_hot. Mirror and drive at L = 0.75 um gave 0.5 %.
+5. The core buffer's phase margin was 48.5 degrees at fast_hot. Rz went from
+   35 to 60 kohm and Cc down to 0.1 pF, so the lag at 1 MHz stays under
+   3 degrees at slow_cold.
+
+4 Bias
+======
+
+1. The pfet diode of the beta multiplier was wired to the wrong node and the
+   core settled at 0.17 uA. The wide nfet's drain now drives the pfet diode.
+2. An nfet_01v8 start-up injector with a 0.7 V threshold took 15 us at
+   slow_cold. An lvt injector that pulls the pfet gates down, with a stronger
+   pull-up, takes 1 us.
+
+5 vcm buffer
+============
+
+1. Widening the gate-bias diode of the class-AB output the wrong way cut the
+   quiescent current to 0.6 uA, and vcm ran away under load. A
+   minimum-width diode 20 um long, a 1:400 copy of the output nfet, restored
+   15 uA.
+2. In the whole core, vcm floats while the IP is powered down and the hold
+   switch ties Z1 to it. At enable gm1 saw a large input and pushed its whole
+   tail current into vcm, which the AC-coupled class-AB output could not sink
+   beyond its 15 uA quiescent current, and vcm latched near 1.5 V with no
+   tone (osc bench, tt, with the amplitude loop replaced by a fixed
+   resistor). The output stage was redesigned to sink and source at DC.
