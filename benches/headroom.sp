@@ -33,7 +33,7 @@ end
 alterparam code = 127
 alterparam rng = 1
 reset
-tran 5n 80u 0 5n
+tran 5n 120u 0 5n
 wrdata tone_range1.dat v(out) v(xdut.xdiba1.xgm.sp) v(xdut.xdiba1.xgm.sn)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 + v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)

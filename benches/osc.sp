@@ -11,14 +11,14 @@
 
 .control
 save v(out) i(vsup) v(xdut.vcm) v(xdut.xagc.gate) v(xdut.x)
-tran 5n 80u 0 5n
+tran 5n 120u 0 5n
 
-meas tran idd_avg avg i(vsup) from=60u to=80u
+meas tran idd_avg avg i(vsup) from=100u to=120u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
-meas tran gate_avg avg v(xdut.xagc.gate) from=60u to=80u
-meas tran vcm_avg  avg v(xdut.vcm)       from=60u to=80u
+meas tran gate_avg avg v(xdut.xagc.gate) from=100u to=120u
+meas tran vcm_avg  avg v(xdut.vcm)       from=100u to=120u
 let tri_vsg_mv = (vcm_avg - gate_avg)*1e3
 echo "tri_vsg_mv = $&tri_vsg_mv"
 

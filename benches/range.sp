@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 
 * high range
-tran 5n 80u 0 5n
+tran 5n 120u 0 5n
 wrdata range_high.dat v(out)
 
 * low range

@@ -12,8 +12,8 @@ import sys
 # These numbers must match the tran lines of the decks that write the files.
 
 ENABLE     = 1e-6
-HIGH_STOP  = 80e-6
-HIGH_FROM  = 60e-6
+HIGH_STOP  = 120e-6
+HIGH_FROM  = 100e-6
 LOW_STOP   = 320e-6
 LOW_FROM   = 240e-6
 

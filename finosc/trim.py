@@ -16,8 +16,8 @@ LAST      = 127
 TRIM_TEMP = 27
 EXTREMES  = (-40, 85)
 
-SEARCH_STOP = 45e-6
-SEARCH_FROM = 30e-6
+SEARCH_STOP = report.HIGH_STOP
+SEARCH_FROM = report.HIGH_FROM
 
 
 class TrimRangeError(Exception):
