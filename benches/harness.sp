@@ -24,10 +24,11 @@ rref   vrefsrc vref 1k
 * ---------------------------------------------------------------------------
 * Control pins through 1 kohm with 1 ns edges
 * ---------------------------------------------------------------------------
+* A deck that needs an operating point with the IP enabled sets awake to 1.
 * A deck that changes range while running sets tsw. RANGE flips at tsw and
 * HOLD is high for 1 us on each side of it, as the control logic does.
 
-ven    ensrc    0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+ven    ensrc    0 pwl(0 {awake*vdd} {ten} {awake*vdd} {ten + 1n} {vdd})
 vhold  holdsrc  0 pwl(0 {hold*vdd} {tsw - 1u} {hold*vdd} {tsw - 1u + 1n} {vdd}
 +                      {tsw + 1u} {vdd} {tsw + 1u + 1n} {hold*vdd})
 vrange rangesrc 0 pwl(0 {rng*vdd} {tsw} {rng*vdd} {tsw + 1n} {(1 - rng)*vdd})

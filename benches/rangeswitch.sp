@@ -7,6 +7,7 @@
 .param ten  = 1u
 .param hold = 0
 .param tsw  = 1
+.param awake = 0
 .include benches/harness.sp
 
 .control

@@ -82,3 +82,35 @@ block by block. The runs named are the block benches at the corner given.
    beyond its 15 uA quiescent current, and vcm latched near 1.5 V with no
    tone (osc bench, tt, with the amplitude loop replaced by a fixed
    resistor). The output stage was redesigned to sink and source at DC.
+
+6 Amplitude loop
+================
+
+1. The triode was written as w=3 nf=4, which in these models is 3 um in
+   all, so the loop had far too little conductance. It is now w=3 m=4.
+2. A res_high_po from the error amplifier to the triode gate leaked part of
+   the drain-source swing into the gate and left 1.7 % HD2 on the low range.
+   The gate is now driven as a current, with a capacitor-coupled
+   proportional path, and HD2 fell to 0.44 % (behavioural core).
+3. A 4:1 replica ratio from the crest-deficit estimate gave about +-7 %
+   amplitude from -40 C to 85 C. A 2:1 ratio with a 27 mV offset on the
+   replica gate holds it within about 1 % (behavioural core).
+4. A single-ended error amplifier at a 0.75 V gate left -7.7 mV of error and
+   87 mV of amplitude at fast_hot. A symmetric self-cascoded amplifier
+   replaced it.
+5. A pfet-diode preset drifted 1.5 mV/K against the 0.7 mV/K needed, so the
+   tone died at -40 C and overshot at 85 C. A servo on one triode finger
+   beside a resistor of the R1 mix replaced it.
+6. nA mirrors with large gate area took 20 to 200 us to wake, and the tone
+   died. Small mirror devices and faster bias diodes fixed it.
+7. Resetting the coupling tap to a 0.8 Mohm divider tap left it 110 mV off
+   at release. The tap is reset to VCMQ and the offset moved to the replica.
+8. A 250 nA preset driver could not slew the 4.5 pF gate network within the
+   hold. A 4 uA sink switched by HOLDI does.
+9. Pulling the hold node and the replica low while held kicked the gate at
+   release. Both are now precharged from a replica follower.
+10. In the whole core the loop, tuned on a behavioural core, overshot to
+    about 260 mV and took over 200 us to come back, because its integral
+    path ran on 4.5 nA and the real core needs a lower gate than the preset
+    (osc bench, tt). The integral tail went to 36 nA and the proportional
+    loads to 2.8 Mohm, which settled the tone in 36 us at tt.

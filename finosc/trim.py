@@ -101,6 +101,7 @@ class Runner:
             f".param ten  = {report.ENABLE}",
             ".param hold = 0",
             ".param tsw  = 1",
+            ".param awake = 0",
             ".include benches/harness.sp",
             f".temp {temp}",
             ".control",

@@ -25,9 +25,10 @@ xdiba2 VDD VSS w1 vcm z2 OUTQ vcmq ibbuf2
 xdac   VDD VSS ibdac RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 +      t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 finosc_dac
 
-* C1 and C2, 5 pF each, 20 times the Z-node parasitics
-xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50          $ 5.0 pF with 2 fF/um2
-xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50          $ 5.0 pF with 2 fF/um2
+* C1 and C2 are 4.55 pF rather than 5 pF. With 5 pF the tone sat 7.5 % low
+* at tt, and at slow_cold even code 127 stayed below 1 MHz.
+xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, 20 times the Z-node parasitics
+xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, matches C1
 
 * R1 = R1a + R1b, 18.3 kohm for gm1 R1 = 1.15, 85 % res_high_po by value
 xr1ah z1  r1am VSS sky130_fd_pr__res_high_po w=0.69 l=22.2  $ 10.9 kohm
@@ -39,7 +40,7 @@ xr1bg r1bm vcm  sky130_fd_pr__res_generic_po w=0.33 l=4.7   $ 0.83 kohm
 * Amplitude loop and output
 * ---------------------------------------------------------------------------
 
-xagc  VDD VSS OUT vcm x vtop vbot vcmq holdi holdb ibagc finosc_agc
+xagc  VDD VSS OUT vcm x vtop vbot vcmq holdi holdb ibagc RANGE finosc_agc
 
 xbufo VDD VSS z1 OUT OUT vcmq ibbufo finosc_bufo
 
