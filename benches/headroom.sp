@@ -17,8 +17,11 @@ save v(out) v(xdut.xdiba1.xgm.sp) v(xdut.xdiba1.xgm.sn)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 + v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 
-* operating points, enabled
+* Operating points, enabled and held. Held is the rest state of the core,
+* because with the loop free the operating point of an oscillator is its
+* unstable equilibrium, and ngspice can settle on a latched solution there.
 alterparam awake = 1
+alterparam hold = 1
 foreach value 0 55 127
   foreach selected 1 0
     alterparam code = $value
@@ -33,6 +36,7 @@ end
 
 * settled tone at code 127, high range
 alterparam awake = 0
+alterparam hold = 0
 alterparam code = 127
 alterparam rng = 1
 reset

@@ -32,6 +32,6 @@ wrdata switch_down.dat v(out) v(hold)
 alterparam rng = 0
 alterparam tsw = 240u
 reset
-tran 10n 300u 0 10n
+tran 10n 340u 0 10n
 wrdata switch_up.dat v(out) v(hold)
 .endc

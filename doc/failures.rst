@@ -114,3 +114,27 @@ block by block. The runs named are the block benches at the corner given.
     path ran on 4.5 nA and the real core needs a lower gate than the preset
     (osc bench, tt). The integral tail went to 36 nA and the proportional
     loads to 2.8 Mohm, which settled the tone in 36 us at tt.
+11. The held node was not settled at release. Bias start-up lifted it to
+    about 1.05 V and a 250 nA sink into 2.1 pF could not bring it down in
+    time, so at tt it was released 150 mV above the replica (osc bench, tt).
+    The precharge sink went to 500 nA with a follower of 32 units that
+    follows VTOP.
+12. The preset step coupled through the proportional capacitor and left the
+    proportional load node 0.25 V low at release, which kicked the gate
+    50 mV up. The loads went to 0.7 Mohm at 750 nA, and a switch keeps both
+    load nodes together while held.
+13. With an 8 mV/us droop the detector lagged a falling envelope and the
+    loop overshot downward. The bleed is now 23 nA, 12 mV/us.
+14. A weak-inversion floor follower on the held node, meant to keep it below
+    the replica, leaked a third of the bleed and the fast_hot amplitude fell
+    to 66 mV. It was dropped.
+15. On the low range at fast_hot the tone grew to about 300 mV, died and
+    regrew every 80 us (range bench, fast_hot). The preset sits 107 mV above
+    the settled gate there, and the detector, which updates once a period,
+    is four times slower on the low range. Half the integral current is now
+    switched off while RANGE is low, and the low range settles in 82 us at
+    fast_hot (range bench, fast_hot).
+16. Run by hand on a deck copied from the sign-off folder, ngspice stops at
+    slow_cold with "Fatal: Pclm not positive" in the vcm buffer unless its
+    start-up file sets ng_nomodcheck and ngbehavior=hsa, as the sign-off
+    tool's does.

@@ -5,8 +5,9 @@ import numpy
 
 from finosc import report, tone, wavefile
 
-STOP    = 300e-6
-SETTLED = 50e-6
+DOWN_STOP = 300e-6
+UP_STOP   = 340e-6
+SETTLED   = 50e-6
 
 
 def release(wave):
@@ -18,10 +19,10 @@ def release(wave):
     return wave["time"][edges[0] + 1], wave["time"][edges[1] + 1]
 
 
-def direction(name):
-    wave = wavefile.read(report.folder() / name, ["time", "v(out)", "v(hold)"], until=STOP)
-    held, freed = release(wave)
-    settled = tone.analyse(wave["time"], wave["v(out)"], STOP - SETTLED, STOP)
+def direction(name, stop):
+    wave = wavefile.read(report.folder() / name, ["time", "v(out)", "v(hold)"], until=stop)
+    _, freed = release(wave)
+    settled = tone.analyse(wave["time"], wave["v(out)"], stop - SETTLED, stop)
     settle = tone.startup_time(wave["time"], wave["v(out)"], freed, settled.amplitude)
     late_hold = (wave["time"] > freed - 0.5e-6) & (wave["time"] < freed)
     parked = numpy.abs(wave["v(out)"][late_hold] - settled.offset).max()
@@ -30,8 +31,8 @@ def direction(name):
 
 def main():
     try:
-        down_settle, down_parked, low = direction("switch_down.dat")
-        up_settle, up_parked, high = direction("switch_up.dat")
+        down_settle, down_parked, low = direction("switch_down.dat", DOWN_STOP)
+        up_settle, up_parked, high = direction("switch_up.dat", UP_STOP)
     except (wavefile.WaveformError, tone.ToneError) as error:
         report.fail(f"rangeswitch: {error}")
 
