@@ -21,7 +21,7 @@ setup:
 # ---------------------------------------------------------------------------
 
 main: setup
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test: setup pytest signoff
 
@@ -36,7 +36,7 @@ signoff:
 # ---------------------------------------------------------------------------
 
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 tables:
 	$(PYTHON) sizing/gmid_sweep.py

@@ -1,6 +1,6 @@
-=====================
+======================
 finosc design failures
-=====================
+======================
 
 Each failure met while designing finosc is kept here with its cause and fix,
 block by block. The runs named are the block benches at the corner given.
@@ -138,3 +138,29 @@ block by block. The runs named are the block benches at the corner given.
     slow_cold with "Fatal: Pclm not positive" in the vcm buffer unless its
     start-up file sets ng_nomodcheck and ngbehavior=hsa, as the sign-off
     tool's does.
+17. At the code that trim records at fast_hot (code 3) the low-range THD
+    was 2.69 %, almost all HD2, against 1.91 % at the nominal code (trim and
+    range benches, fast_hot). At code 3 the tone is lower, so the same
+    harmonic currents meet a larger impedance at Z1. The HD2 comes mainly
+    from the 250 kHz ripple of the held peak reaching the gate through the
+    proportional path. A switched 3 pF, and then 1 pF, on each proportional
+    load node while RANGE is low cut HD2 at the nominal code to 1.44 % and
+    1.63 %, but the slower path squegged the low range at code 3 (range
+    bench at code 3, fast_hot), so both were taken out. The row stays open.
+
+7 Benches
+=========
+
+1. The first headroom bench took its operating points with EN low, because
+   a PWL source gives its first value at the operating point, and read the
+   tails of a powered-down core (1.19 V at tt). EN is now high for them.
+2. With EN high and the loop free, ngspice settled the operating point of
+   the oscillator on latched solutions with a gm1 tail at 19 mV at fast_hot
+   (headroom bench). The operating points are now taken held, which is the
+   core's rest state.
+3. The low-to-high range change at 240 us left only 10 us between release
+   and a settled window that ended at 300 us, so the post script saw a
+   decaying envelope (rangeswitch bench, tt). That run now ends at 340 us.
+4. Two sign-off simulations of the same bench started together share one
+   run folder, and one emptied the other's. Parallel runs now get an output
+   folder each.

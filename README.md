@@ -78,7 +78,70 @@ to its buffer.
 
 ## 4 Results
 
-RESULTS
+Every figure below comes from one sign-off run, `signoff run
+signoff/finosc.toml` on the schematics of commit ed79945, at the corners tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and fast_hot (ff, 1.98 V, 85 C, low), with ten fixed-seed mismatch samples at
+tt where a row asks for them. Each entry gives the worst corner. No block is
+drawn yet, so no figure comes from an extracted layout, and no figure comes
+from a model.
+
+| figure | limit | result | corner |
+|---|---|---|---|
+| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.010 MHz | tt |
+| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.792 to 1.290 MHz | slow_cold, fast_hot |
+| trimmed error at 27 C | +-1 % | 0.34 % (codes 123, 53 and 3) | fast_hot |
+| trimmed error at -40 C and 85 C | +-5 % | 3.62 % | slow_cold |
+| drift from 27 C, trimmed | +-4 % | 3.12 % | tt |
+| trim span f(127)/f(0) | at least 1.667 | 1.693 | fast_hot |
+| largest trim step | at most 0.8 % | 0.774 % | slow_cold |
+| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2479 | fast_hot |
+| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2483 | fast_hot |
+| amplitude, high range | 90 to 110 mV | 92.8 mV | slow_cold |
+| amplitude, low range | 90 to 110 mV | 103.6 mV | fast_hot |
+| THD, high range | at most 2 % | 1.08 % | fast_hot |
+| THD, low range, nominal code | at most 2 % | 1.91 % | fast_hot |
+| THD, low range, recorded code | at most 2 % | 2.69 %, missed | fast_hot |
+| start-up, high range | at most 50 us | 42.3 us | slow_cold |
+| start-up, low range | at most 200 us | 81.7 us | fast_hot |
+| envelope ripple | at most 2 % | 0.12 % | slow_cold |
+| supply current, high range | at most 300 uA | 202.6 uA | tt |
+| least tail voltage, at rest and at the trough | at least 150 mV | 239 mV | slow_cold |
+| phase margin, output buffer | at least 45 deg | 55.1 deg | fast_hot |
+| phase margin, core buffer | at least 45 deg | 49.3 deg | fast_hot |
+| phase margin, vcm buffer | at least 45 deg | 55.2 deg | slow_cold |
+| bias start-up | at most 10 us | 0.99 us | slow_cold |
+| second and third harmonic on vcm, low range | at most 0.2 mV | 0.125 and 0.071 mV | fast_hot, slow_cold |
+| settling after a range change, high to low | at most 200 us | 36.8 us | slow_cold |
+| settling after a range change, low to high | at most 50 us | 39.4 us | slow_cold |
+| amplitude, range ratio under mismatch | each sample in limits | 1 and 3 of 10 samples lose the tone, missed | tt |
+
+The CPU time of each bench at tt, one thread and one run, is given in the
+following table. It was measured with `/usr/bin/time` around `signoff sim
+signoff/finosc.toml BENCH --corner tt --samples 0 -j 1` at commit ed79945.
+
+| bench | runs at tt | CPU (s) |
+|---|---|---|
+| osc | one transient, 120 us | 44 |
+| range | 120 us high and 320 us low | 67 |
+| rangeswitch | 41 us, then 300 us and 340 us with a range change | 111 |
+| headroom | six operating points, 120 us high and 320 us low | 68 |
+| trim | twelve transients of 120 us and one of 320 us | 611 |
+| dac | 128 transfer ramps | 37 |
+| gm2 | describing function at three temperatures | 30 |
+| vcmbuf | harmonics, DC load and recovery | 15 |
+| agc | triode control sweep and preset | 12 |
+| bias, buf, gm1, stab | block transients and AC | 1 to 4 each |
+
+The longest single transient, the 320 us low-range run, takes under a minute
+and a half, well inside the 3 minutes allowed for one transient.
+
+The open items, each with its reason, are listed in `signoff/pending`, which
+CI prints. The ones that concern the circuit are the amplitude loop's
+tolerance of mismatch, the low-range THD at the code recorded at fast_hot,
+the recovery of vcm and VKICK within a range-change hold, and the span of the
+triode. The control logic, the behavioural model, the layout and the planted
+faults are not built yet.
 
 ## 5 Use
 
@@ -93,9 +156,32 @@ make test
 ```
 
 `make bench BENCH=range CORNER=slow_cold` runs one bench at one corner while
-designing, and `make tables` makes the gm/ID tables again.
+designing, `make tables` makes the gm/ID tables again, and `make plots` draws
+the curves in `doc/plots` from the last sign-off run.
 
 The project needs `signoff`, the sign-off command installed on the machine,
 together with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a sign-off
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list in `signoff/pending`.
+
+## 6 Start-up and range change
+
+At enable the bias settles within 1 us and holds the core for a further 3 to
+6 us. While held, Z1 is tied to vcm, Z2 to the kick level 50 mV above vcm_q,
+the triode gate to the preset of the amplitude loop and the hold capacitor to
+the target. On release the high-range tone starts at about a quarter of its
+amplitude and overshoots to about twice it before the loop settles, as the
+curve below shows. OUT also rises to about 1.6 V for a fraction of a
+microsecond while the output buffer wakes. A range change must be held, and
+the bench holds for 1 us around it. That is shorter than the 2 us that vcm
+and VKICK need to recover from the charge that the hold switches share, so a
+longer hold is needed from the control logic.
+
+![High range from enable at tt](doc/plots/startup_high.png)
+
+![Settled tone on both ranges at tt](doc/plots/ranges.png)
+
+![Trim law at three corners](doc/plots/trim_law.png)
+
+The plots are generated by `doc/plots/make_plots.py` from the sign-off run of
+commit ed79945.
