@@ -66,12 +66,13 @@ the typical corner from their block benches.
 | finosc_bufo | output buffer of the same form for 10 pF and 100 kohm | 50.5 | buf, stab |
 | finosc_dac | two cascaded binary-weighted DACs sharing TRIM, offset 115, 16 segment tails | 8.7 | dac |
 | finosc_bias | beta multiplier at gm/ID 20, start-up, VREF divider, hold timer, seven 2 uA outputs | 18.0 | bias |
-| finosc_vcmbuf | class-AB buffer with DC-coupled translinear output | 19.7 | vcmbuf, stab |
-| finosc_agc | AC-coupled peak detector, replica, PI error amplifier, triode across R1b, preset servo | 4.1 | agc |
+| finosc_vcmbuf | class-AB buffer with DC-coupled translinear output | 22.2 | vcmbuf, stab |
+| finosc_agc | AC-coupled peak detector, replica, PI error amplifier, triode across R1b, preset servo | 5.1, and 2.1 from vcm | agc |
 
 The block currents were read from the block benches at tt with a 2 uA
-reference, except that of finosc_vcmbuf, which was read before its output
-stage was widened by a fifth. The core file `spice/finosc_core.spice` adds C1
+reference. Those of finosc_vcmbuf and finosc_agc come from the timing runs of
+commit ed79945, the others from the block benches run while each block was
+circuits. The core file `spice/finosc_core.spice` adds C1
 and C2 (4.55 pF each), R1 (18.6 kohm, 85 % res_high_po by value) and the
 hold switches, and `finosc_diba1` and `finosc_diba2` join each transconductor
 to its buffer.
