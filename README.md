@@ -72,7 +72,7 @@ the typical corner from their block benches.
 The block currents were read from the block benches at tt with a 2 uA
 reference. Those of finosc_vcmbuf and finosc_agc come from the timing runs of
 commit ed79945, the others from the block benches run while each block was
-circuits. The core file `spice/finosc_core.spice` adds C1
+designed, on the same circuits. The core file `spice/finosc_core.spice` adds C1
 and C2 (4.55 pF each), R1 (18.6 kohm, 85 % res_high_po by value) and the
 hold switches, and `finosc_diba1` and `finosc_diba2` join each transconductor
 to its buffer.
