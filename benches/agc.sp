@@ -13,7 +13,6 @@ vsuph  vddh   0 {vdd}
 ibiash vddh   ibnh 2u
 vcmq   vcmq   0 1.0
 vtop   vtop   0 1.1
-vbot   vbot   0 0.9
 vvcm   vcm    0 1.0
 vvcmh  vcmh   0 1.0
 vout   out    0 1.0
@@ -38,14 +37,14 @@ xr1bgc r1bmc  vcm     sky130_fd_pr__res_generic_po w=0.33 l=4.7
 
 vhold0 hold0  0 0
 vholdv holdv  0 {vdd}
-xdut   vdd 0 out vcm x vtop vbot vcmq hold0 holdv ibn vdd finosc_agc
+xdut   vdd 0 out vcm x vtop vcmq hold0 holdv ibn vdd finosc_agc
 vctl   xdut.gate 0 0.6
 
 * ---------------------------------------------------------------------------
 * Held copy, for the preset that the loop starts from
 * ---------------------------------------------------------------------------
 
-xheld  vddh 0 out vcmh vcmh vtop vbot vcmq holdv hold0 ibnh vddh finosc_agc
+xheld  vddh 0 out vcmh vcmh vtop vcmq holdv hold0 ibnh vddh finosc_agc
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ rref   vrefsrc vref 1k
 * ---------------------------------------------------------------------------
 * A deck that needs an operating point with the IP enabled sets awake to 1.
 * A deck that changes range while running sets tsw. RANGE flips at tsw and
-* HOLD is high for 1 us on each side of it, as the control logic does.
+* HOLD is high for 1 us on each side of it.
 
 ven    ensrc    0 pwl(0 {awake*vdd} {ten} {awake*vdd} {ten + 1n} {vdd})
 vhold  holdsrc  0 pwl(0 {hold*vdd} {tsw - 1u} {hold*vdd} {tsw - 1u + 1n} {vdd}

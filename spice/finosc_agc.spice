@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * finosc_agc.spice       amplitude loop with triode across R1b
 * ---------------------------------------------------------------------------
-.subckt finosc_agc VDD VSS OUT VCM X VTOP VBOT VCMQ HOLDI HOLDB IBN RANGE
+.subckt finosc_agc VDD VSS OUT VCM X VTOP VCMQ HOLDI HOLDB IBN RANGE
 
 * ---------------------------------------------------------------------------
 * Bias mirrors

@@ -30,7 +30,7 @@ xdac   VDD VSS ibdac RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, 20 times the Z-node parasitics
 xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, matches C1
 
-* R1 = R1a + R1b, 18.3 kohm for gm1 R1 = 1.15, 85 % res_high_po by value
+* R1 = R1a + R1b, 18.6 kohm for gm1 R1 near 1.17, 85 % res_high_po by value
 xr1ah z1  r1am VSS sky130_fd_pr__res_high_po w=0.69 l=22.2  $ 10.9 kohm
 xr1ag r1am x    sky130_fd_pr__res_generic_po w=0.33 l=10.8  $ 1.9 kohm
 xr1bh x   r1bm VSS sky130_fd_pr__res_high_po w=0.69 l=9.3   $ 4.67 kohm
@@ -40,7 +40,7 @@ xr1bg r1bm vcm  sky130_fd_pr__res_generic_po w=0.33 l=4.7   $ 0.83 kohm
 * Amplitude loop and output
 * ---------------------------------------------------------------------------
 
-xagc  VDD VSS OUT vcm x vtop vbot vcmq holdi holdb ibagc RANGE finosc_agc
+xagc  VDD VSS OUT vcm x vtop vcmq holdi holdb ibagc RANGE finosc_agc
 
 xbufo VDD VSS z1 OUT OUT vcmq ibbufo finosc_bufo
 
