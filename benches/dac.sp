@@ -17,7 +17,7 @@ vhold   hold     0 0
 * slow_cold depends on the bias current that the corner gives.
 xbias   vdd 0 vref en hold vcmq vkick vtop vbot holdi holdb
 +       spare spare spare spare spare ibnprobe ibn finosc_bias
-xspare  spare spare 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=2 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=5
+xspare  spare spare 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=2 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=5 mult=5
 
 vrange  rangesrc 0 {vdd}
 vtrim0  trimsrc0 0 0

@@ -9,10 +9,10 @@
 * ---------------------------------------------------------------------------
 * Both nfets sit at the gm/ID of the gm2 segments, so gm2 follows 1/Rb.
 
-xcorediode   vbn    vbn    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2   $ gm/ID 20 at 2 uA
-xcorewide    vbp    vbn    source  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8   $ ratio 4 to the diode
-xcoreload    vbp    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ gm/ID 10 at 2 uA
-xcoremirror  vbn    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 1:1 with the load
+xcorediode   vbn    vbn    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   $ gm/ID 20 at 2 uA
+xcorewide    vbp    vbn    source  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8   $ ratio 4 to the diode
+xcoreload    vbp    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ gm/ID 10 at 2 uA
+xcoremirror  vbn    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 1:1 with the load
 
 * Rb built like R1, 85 % res_high_po by value
 xrbhigh      source rbmid  VSS         sky130_fd_pr__res_high_po    w=0.69 l=52    $ 25.0 kohm
@@ -24,13 +24,13 @@ xrbgeneric   rbmid  VSS                sky130_fd_pr__res_generic_po w=0.33 l=26 
 * Long pfets keep each copy within a few percent over the 0.45 to 0.8 V
 * that the consumer diodes present.
 
-xout1        IB1    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA, one core unit
-xout2        IB2    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
-xout3        IB3    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
-xout4        IB4    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
-xout5        IB5    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
-xout6        IB6    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
-xout7        IB7    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 uA
+xout1        IB1    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA, one core unit
+xout2        IB2    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
+xout3        IB3    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
+xout4        IB4    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
+xout5        IB5    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
+xout6        IB6    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
+xout7        IB7    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ 2 uA
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -41,7 +41,7 @@ xout7        IB7    vbp    VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 
 
 xkickgate    kickpull enb  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the pull-up only while enabled
 xkickpull    kick   VBOT   kickpull VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA at slow_cold, 0.6 uA at fast_hot
-xkicksense   kick   vbn    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2   $ 2 uA once the core runs
+xkicksense   kick   vbn    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   $ 2 uA once the core runs
 xkickclear   kick   enb    VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the branch off while disabled
 xkick        vbp    kick   VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls the pfet gates down, low threshold for -40 C
 

@@ -7,11 +7,11 @@
 * Bias and tails
 * ---------------------------------------------------------------------------
 
-xbias      IBN     IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 2 uA diode, 0.5 uA a unit
-xtailz     sourcez IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 1.5 uA, gm/ID 17 needs about 0.1 V
-xtailv     sourcev IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 1.5 uA
-xtailq     sourceq IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 1.5 uA
-xtailw     sourcew IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 1.5 uA
+xbias      IBN     IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4   $ 2 uA diode, 0.5 uA a unit
+xtailz     sourcez IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3   $ 1.5 uA, gm/ID 17 needs about 0.1 V
+xtailv     sourcev IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3   $ 1.5 uA
+xtailq     sourceq IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3   $ 1.5 uA
+xtailw     sourcew IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3   $ 1.5 uA
 
 * ---------------------------------------------------------------------------
 * Degenerated input pairs
@@ -45,7 +45,7 @@ xrsw       commonqw sourcew VSS   sky130_fd_pr__res_high_po    w=0.69 l=105.3  $
 xloadd     mirror  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.75 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 3 uA, gm/ID 12
 xloado     first   mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.75 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches xloadd
 xdrive     W       first  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 9 uA, gm 110 uS, l=0.75 for gain
-xsink      W       IBN    VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18  $ 9 uA
+xsink      W       IBN    VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18  $ 9 uA
 
 * Miller compensation, loop crossover near 20 MHz. Rz puts the zero near the
 * output pole, which the divider capacitance sets.

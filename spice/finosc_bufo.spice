@@ -7,11 +7,11 @@
 * Bias and tails
 * ---------------------------------------------------------------------------
 
-xbias      IBN     IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 2 uA diode, 0.5 uA a unit
-xtailz     sourcez IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5   $ 2.5 uA, gm/ID 17
-xtailv     sourcev IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5   $ 2.5 uA
-xtailq     sourceq IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5   $ 2.5 uA
-xtailw     sourcew IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5   $ 2.5 uA
+xbias      IBN     IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4   $ 2 uA diode, 0.5 uA a unit
+xtailz     sourcez IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5   $ 2.5 uA, gm/ID 17
+xtailv     sourcev IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5   $ 2.5 uA
+xtailq     sourceq IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5   $ 2.5 uA
+xtailw     sourcew IBN  VSS   VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5   $ 2.5 uA
 
 * ---------------------------------------------------------------------------
 * Degenerated input pairs
@@ -37,7 +37,7 @@ xrsqw      sourceq sourcew VSS    sky130_fd_pr__res_high_po    w=0.69 l=211    $
 xloadd     mirror  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 5 uA, gm/ID 12
 xloado     first   mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ matches xloadd
 xdrive     W       first  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 40 uA, gm 480 uS
-xsink      W       IBN    VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=60  $ 30 uA, swings 7 uA with the pin
+xsink      W       IBN    VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=60 mult=60  $ 30 uA, swings 7 uA with the pin
 
 * Miller compensation against 10 pF, loop crossover near 6 MHz
 xrzero     first   comp   VSS     sky130_fd_pr__res_high_po    w=0.69 l=30.7   $ 15 kohm
