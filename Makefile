@@ -7,7 +7,7 @@ CONFIG  := signoff/finosc.toml
 BENCH   ?= osc
 CORNER  ?= tt
 
-.PHONY: setup main test pytest signoff bench tables cases plots lock clean
+.PHONY: setup main test pytest signoff bench tables cases plots crossings mismatch lock clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -46,6 +46,13 @@ cases:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# Long runs outside CI, each records its table in doc/
+crossings:
+	$(PYTHON) -m sweeps.crossings
+
+mismatch:
+	$(PYTHON) -m sweeps.mismatch
 
 lock:
 	signoff lock

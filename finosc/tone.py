@@ -167,3 +167,28 @@ def startup_time(time, value, enable, final, start=None):
         raise ToneError("the envelope never settles within 10 % of its final amplitude")
     settled = 0 if len(outside) == 0 else outside[-1] + 1
     return float(crossings[settled] - enable)
+
+
+def growth_rate(time, value, start, final, offset):
+    """E-folding rate of the envelope while the tone grows after start.
+
+    The fit starts at the envelope's least cycle, which skips the wake-up
+    transient of the output, and takes the cycles from there up to the first
+    that reaches seven tenths of the final amplitude, on a log scale. Fewer
+    than two such cycles raise ToneError.
+    """
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    after = time >= start
+    span_time, span_value = time[after], value[after]
+    crossings = rising_crossings(span_time, span_value, offset)
+    if len(crossings) < 3:
+        raise ToneError("no tone after start")
+    centres, heights = cycle_envelope(span_time, span_value, crossings)
+    least = int(numpy.argmin(heights[: max(1, len(heights) // 2)]))
+    reached = least + numpy.nonzero(heights[least:] >= 0.7 * final)[0]
+    if len(reached) == 0:
+        raise ToneError("the envelope never reaches seven tenths of its final amplitude")
+    early = numpy.arange(least, reached[0])
+    if len(early) < 2:
+        raise ToneError("fewer than two growing cycles after start")
+    return float(numpy.polyfit(centres[early], numpy.log(heights[early]), 1)[0])

@@ -128,17 +128,46 @@ class Runner:
             self.tones[code, temp], _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM)
         return self.tones[code, temp].frequency
 
+    def low(self, code, temp):
+        tone_low, wave = self.run(code, temp, 0, report.LOW_STOP, report.LOW_FROM)
+        startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, tone_low.amplitude)
+        return tone_low, startup
+
+
+# ---------------------------------------------------------------------------
+# Worst of the checked temperatures
+# ---------------------------------------------------------------------------
+
+def farthest(values, centre):
+    """The value farthest from centre, for a row with limits on both sides."""
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def largest(values):
+    """The largest value, for a row with an upper limit only."""
+    return max(values)
+
+
+def checked_temperatures(corner_temp):
+    """27 C, where the code is recorded, and the corner's own temperature."""
+    return sorted({TRIM_TEMP, corner_temp})
+
 
 def main():
     folder  = report.folder()
     runner  = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    temps   = checked_temperatures(float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP)))
 
+    # The trimmed figures are judged at 27 C and at the corner's own
+    # temperature, because a code recorded hot can squeg cold and the
+    # reverse.
     try:
         found = search(runner.frequency)
-        high = runner.tones[found.code, TRIM_TEMP]
         extremes = {temp: runner.frequency(found.code, temp) for temp in EXTREMES}
-        low, low_wave = runner.run(found.code, TRIM_TEMP, 0, report.LOW_STOP, report.LOW_FROM)
-        low_startup = tone.startup_time(low_wave["time"], low_wave["v(out)"], report.ENABLE, low.amplitude)
+        for temp in temps:
+            runner.frequency(found.code, temp)
+        high = {temp: runner.tones[found.code, temp] for temp in temps}
+        low = {temp: runner.low(found.code, temp) for temp in temps}
     except TrimRangeError as error:
         report.fail(f"trim: the target lies beyond the trim range at this corner: {error}")
     except (wavefile.WaveformError, tone.ToneError, RuntimeError) as error:
@@ -156,12 +185,22 @@ def main():
     report.emit("freq_cold_mhz",     extremes[-40] * 1e-6)
     report.emit("freq_hot_mhz",      extremes[85] * 1e-6)
     report.emit("runs",              runner.count)
-    report.emit("amp_trim_mv",       high.amplitude * 1e3)
-    report.emit("thd_trim_pct",      high.thd * 100)
-    report.emit("ratio_trim",        low.frequency / high.frequency)
-    report.emit("amp_low_trim_mv",   low.amplitude * 1e3)
-    report.emit("thd_low_trim_pct",  low.thd * 100)
-    report.emit("startup_low_trim_us", low_startup * 1e6)
+
+    ratios = [low[temp][0].frequency / high[temp].frequency for temp in temps]
+    report.emit("amp_trim_mv",         farthest([high[temp].amplitude * 1e3 for temp in temps], 100))
+    report.emit("thd_trim_pct",        largest([high[temp].thd * 100 for temp in temps]))
+    report.emit("ratio_trim",          farthest(ratios, 0.25))
+    report.emit("amp_low_trim_mv",     farthest([low[temp][0].amplitude * 1e3 for temp in temps], 100))
+    report.emit("thd_low_trim_pct",    largest([low[temp][0].thd * 100 for temp in temps]))
+    report.emit("startup_low_trim_us", largest([low[temp][1] * 1e6 for temp in temps]))
+
+    # per temperature, for the record
+    for temp in temps:
+        label = "27" if temp == TRIM_TEMP else "corner"
+        report.emit(f"amp_trim_{label}_mv",     high[temp].amplitude * 1e3)
+        report.emit(f"amp_low_trim_{label}_mv", low[temp][0].amplitude * 1e3)
+        report.emit(f"thd_low_trim_{label}_pct", low[temp][0].thd * 100)
+        report.emit(f"ratio_trim_{label}",      low[temp][0].frequency / high[temp].frequency)
 
 
 if __name__ == "__main__":

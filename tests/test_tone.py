@@ -180,3 +180,30 @@ def test_operating_point_reads_by_name():
 def test_waveform_is_no_operating_point():
     with pytest.raises(wavefile.WaveformError, match="one row"):
         wavefile.point(CASES / "sine_1mhz.dat", ["v(out)"])
+
+
+# ---------------------------------------------------------------------------
+# Growth at release
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [0.2e6, 0.4e6])
+def test_growth_rate_of_a_known_envelope(rate):
+    time = uneven_time(60e-6, 60000)
+    start = 4e-6
+    envelope = lambda t: numpy.minimum(0.1 * numpy.exp(rate * numpy.maximum(t - start, 0)), 1.0)
+    value = sine(time, 1e6, 0.1, envelope=envelope)
+    assert tone.growth_rate(time, value, start, 0.1, 1.0) == pytest.approx(rate, rel=0.05)
+
+
+def test_growth_rate_of_a_steady_tone_fails():
+    time = uneven_time(40e-6, 40000)
+    value = sine(time, 1e6, 0.1)
+    with pytest.raises(tone.ToneError, match="fewer than two"):
+        tone.growth_rate(time, value, 1e-6, 0.1, 1.0)
+
+
+def test_growth_rate_of_a_lost_tone_fails():
+    time = uneven_time(40e-6, 40000)
+    value = sine(time, 1e6, 0.01)
+    with pytest.raises(tone.ToneError, match="never reaches"):
+        tone.growth_rate(time, value, 1e-6, 0.1, 1.0)

@@ -49,3 +49,30 @@ def test_a_step_backwards_near_the_target():
     found = trim.search(curve)
     assert found.code in (63, 64)
     assert abs(found.error_pct) <= 0.6
+
+
+# ---------------------------------------------------------------------------
+# Worst of the checked temperatures
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [([93.0, 104.0], 93.0), ([104.0, 93.0], 93.0),
+                                              ([108.0, 95.0], 108.0), ([95.0, 108.0], 108.0)])
+def test_farthest_amplitude_in_both_orders(values, expected):
+    assert trim.farthest(values, 100) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([0.2440, 0.2530], 0.2440), ([0.2530, 0.2440], 0.2440),
+                                              ([0.2560, 0.2470], 0.2560), ([0.2470, 0.2560], 0.2560)])
+def test_farthest_ratio_in_both_orders(values, expected):
+    assert trim.farthest(values, 0.25) == expected
+
+
+@pytest.mark.parametrize("values", [[1.2, 2.7], [2.7, 1.2]])
+def test_largest_thd_in_both_orders(values):
+    assert trim.largest(values) == 2.7
+
+
+def test_checked_temperatures():
+    assert trim.checked_temperatures(27) == [27]
+    assert trim.checked_temperatures(85) == [27, 85]
+    assert trim.checked_temperatures(-40) == [-40, 27]
