@@ -15,9 +15,9 @@ save v(out) v(hold) v(xdut.z2)
 set wr_singlescale
 set wr_vecnames
 
-* Z2 crest on the high range
-tran 5n 41u 0 5n
-meas tran crest max_at v(xdut.z2) from=40u to=41u
+* Z2 crest on the high range, after the slowest corner has settled
+tran 5n 61u 0 5n
+meas tran crest max_at v(xdut.z2) from=60u to=61u
 let crest_us = crest*1e6
 echo "crest_us = $&crest_us"
 

@@ -14,12 +14,22 @@
 * Supplies and bias
 * ---------------------------------------------------------------------------
 
+* The buffers take their tails from finosc_bias, whose copies run from
+* 1.58 to 2.56 uA over the crossings, so each margin sees its real current.
+
 vsup      vdd     0 {vdd}
-ibcore    vdd     ibncore 2u
-ibout     vdd     ibnout  2u
-ibvcm     vdd     ibnvcm  2u
-ibload    vdd     ibnload 2u
+vrefsrc   vrefsrc 0 {vref}
+rref      vrefsrc vref 1k
+ven       en      0 {vdd}
+vhold     hold    0 0
+xbias     vdd 0 vref en hold vcmq vkick vtop vbot holdi holdb
++         ibnload ibncore ibnspare ibnout ibnvcm ibnagc ibndac finosc_bias
 vcmfoot   vcmfoot 0 1.0
+
+* Unused copies into diodes at their usual level
+vspare    ibnspare 0 0.6
+vagc      ibnagc   0 0.6
+vdac      ibndac   0 0.6
 
 * ---------------------------------------------------------------------------
 * Core buffer with the 2:1 divider of gm2 and the N gate of gm1
@@ -71,6 +81,20 @@ xcvcm     vcm     0       sky130_fd_pr__cap_mim_m3_1   w=38.5 l=38.5
 
 .control
 set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Bias running
+* ---------------------------------------------------------------------------
+* A beta multiplier also has a state with no current, so the deck stops if
+* the operating point found that one.
+
+op
+let bias_diode_mv = v(ibncore)*1e3
+echo "bias_diode_mv = $&bias_diode_mv"
+if bias_diode_mv < 300
+  echo "Error: the bias did not start in the operating point"
+  quit 1
+end
 
 * ---------------------------------------------------------------------------
 * Closed-loop responses

@@ -4,16 +4,16 @@
 * ---------------------------------------------------------------------------
 .param code = {endcode}
 .param rng  = 1
-.param ten  = 1u
 .param hold = 0
 .param tsw  = 1
 .param awake = 0
+.include benches/timing.sp
 .include benches/harness.sp
 
 .control
 set num_threads=1
 save v(out)
-tran 5n 120u 0 5n
+tran 5n $&high_stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(out)

@@ -27,7 +27,7 @@ beside R1 to hold the output at 100 mV.
    |   gm1: Z1 - W2 -> Z1                gm2: W1/2 - vcm -> Z2       |
    |   buf: W1 = (Z1 + vcm_q)/2          buf: W2 = (Z2 + vcm_q)/2 ---+--> OUTQ
    |        |                                 |                      |
-   |   Z1 --+-- C1 5 pF                  Z2 --+-- C2 5 pF            |
+   |   Z1 --+-- C1 4.55 pF               Z2 --+-- C2 4.55 pF         |
    |        +-- R1a --X-- R1b -- vcm <-- finosc_vcmbuf <-- vcm_q     |
    |                  |                                              |
    |             finosc_agc (triode X to vcm, peak detector on OUT)  |
