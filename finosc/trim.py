@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # trim.py                trim search on the transistor circuit
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 from finosc import report, tone, wavefile
 
@@ -18,6 +20,14 @@ EXTREMES  = (-40, 85)
 
 SEARCH_STOP = report.HIGH_STOP
 SEARCH_FROM = report.HIGH_FROM
+
+# Time steps. The search needs only the frequency, which a 10 ns step gave
+# within 0.03 % of the 5 ns run for a third less CPU (osc deck at tt). The
+# recorded code is run again at 5 ns for its amplitude and THD, and the low
+# range takes the range bench's 20 ns.
+SEARCH_STEP = "10n"
+EXACT_STEP  = "5n"
+LOW_STEP    = "20n"
 
 
 class TrimRangeError(Exception):
@@ -39,38 +49,47 @@ class Search:
 # Search
 # ---------------------------------------------------------------------------
 
-def search(measure, target=TARGET, first=FIRST, last=LAST):
+def search(measure, target=TARGET, first=FIRST, last=LAST, batch=None):
     """Code whose frequency lies nearest the target, for f rising with code.
 
-    Bisection brackets the target between adjacent codes, then the codes next
-    to the bracket are tried too, so one non-monotonic step near the target
-    still finds the nearest code.  The end codes are measured first, and a
-    target outside their span raises TrimRangeError.
+    The squared DAC makes f nearly linear in code, so each step interpolates
+    between the bracket's ends and measures the guess with both neighbours,
+    side by side when batch is given.  The bracket keeps f(low) < target <=
+    f(high) and shrinks every step, so one non-monotonic step near the target
+    still ends at the nearest measured code.  The end codes are measured
+    first, and a target outside their span raises TrimRangeError.
     """
     measured = {}
 
-    def frequency(code):
-        if code not in measured:
-            measured[code] = measure(code)
-        return measured[code]
+    def run(codes):
+        fresh = [code for code in dict.fromkeys(codes) if first <= code <= last and code not in measured]
+        if fresh:
+            values = batch(fresh) if batch else [measure(code) for code in fresh]
+            measured.update(zip(fresh, values))
 
-    if target < frequency(first):
-        raise TrimRangeError(f"code {first} already gives {frequency(first) / 1e6:.4f} MHz, above the target")
-    if target > frequency(last):
-        raise TrimRangeError(f"code {last} gives only {frequency(last) / 1e6:.4f} MHz, below the target")
+    run([first, last])
+    if target < measured[first]:
+        raise TrimRangeError(f"code {first} already gives {measured[first] / 1e6:.4f} MHz, above the target")
+    if target > measured[last]:
+        raise TrimRangeError(f"code {last} gives only {measured[last] / 1e6:.4f} MHz, below the target")
 
     low, high = first, last
     while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < target:
-            low = middle
-        else:
-            high = middle
+        share = (target - measured[low]) / (measured[high] - measured[low])
+        guess = min(max(low + round(share * (high - low)), low + 1), high - 1)
+        run([guess - 1, guess, guess + 1])
 
-    best = min((low, high), key=lambda code: abs(frequency(code) - target))
-    for neighbour in (best - 1, best + 1):
-        if first <= neighbour <= last:
-            frequency(neighbour)
+        inside = sorted(code for code in measured if low < code < high)
+        above = [code for code in inside if measured[code] >= target]
+        if above:
+            high = above[0]
+            below = [code for code in inside if code < high]
+            low = below[-1] if below else low
+        else:
+            low = inside[-1]
+
+    best = min((low, high), key=lambda code: abs(measured[code] - target))
+    run([best - 1, best + 1])
     best = min(measured, key=lambda code: (abs(measured[code] - target), code))
     return Search(best, measured[best], measured)
 
@@ -86,10 +105,13 @@ class Runner:
         self.netlist = netlist
         self.count   = 0
         self.tones   = {}
+        self.lock    = threading.Lock()
 
-    def run(self, code, temp, rng, stop, frm):
-        self.count += 1
-        stem = f"run{self.count:02d}_code{code}_t{temp}_r{rng}"
+    def run(self, code, temp, rng, stop, frm, step):
+        with self.lock:
+            self.count += 1
+            number = self.count
+        stem = f"run{number:02d}_code{code}_t{temp}_r{rng}_{step}"
         deck = self.folder / f"{stem}.sp"
         data = self.folder / f"{stem}.dat"
         deck.write_text("\n".join([
@@ -106,7 +128,7 @@ class Runner:
             f".temp {temp}",
             ".control",
             "save v(out)",
-            f"tran 5n {stop} 0 5n",
+            f"tran {step} {stop} 0 {step}",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {data.name} v(out)",
@@ -125,11 +147,15 @@ class Runner:
 
     def frequency(self, code, temp=TRIM_TEMP):
         if (code, temp) not in self.tones:
-            self.tones[code, temp], _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM)
+            self.tones[code, temp], _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, SEARCH_STEP)
         return self.tones[code, temp].frequency
 
+    def high(self, code, temp):
+        tone_high, _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, EXACT_STEP)
+        return tone_high
+
     def low(self, code, temp):
-        tone_low, wave = self.run(code, temp, 0, report.LOW_STOP, report.LOW_FROM)
+        tone_low, wave = self.run(code, temp, 0, report.LOW_STOP, report.LOW_FROM, LOW_STEP)
         startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, tone_low.amplitude)
         return tone_low, startup
 
@@ -148,6 +174,17 @@ def largest(values):
     return max(values)
 
 
+def together(calls):
+    """Run (function, *arguments) calls side by side, results in order.
+
+    The first error is raised once all have finished.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
 def checked_temperatures(corner_temp):
     """27 C, where the code is recorded, and the corner's own temperature."""
     return sorted({TRIM_TEMP, corner_temp})
@@ -162,12 +199,14 @@ def main():
     # temperature, because a code recorded hot can squeg cold and the
     # reverse.
     try:
-        found = search(runner.frequency)
-        extremes = {temp: runner.frequency(found.code, temp) for temp in EXTREMES}
-        for temp in temps:
-            runner.frequency(found.code, temp)
-        high = {temp: runner.tones[found.code, temp] for temp in temps}
-        low = {temp: runner.low(found.code, temp) for temp in temps}
+        found = search(runner.frequency, batch=lambda codes: together([(runner.frequency, code) for code in codes]))
+        frequency_runs = [(runner.frequency, found.code, temp) for temp in EXTREMES]
+        high_runs      = [(runner.high, found.code, temp) for temp in temps]
+        low_runs       = [(runner.low, found.code, temp) for temp in temps]
+        results  = together(frequency_runs + high_runs + low_runs)
+        extremes = dict(zip(EXTREMES, results[:len(EXTREMES)]))
+        high     = dict(zip(temps, results[len(EXTREMES):len(EXTREMES) + len(temps)]))
+        low      = dict(zip(temps, results[len(EXTREMES) + len(temps):]))
     except TrimRangeError as error:
         report.fail(f"trim: the target lies beyond the trim range at this corner: {error}")
     except (wavefile.WaveformError, tone.ToneError, RuntimeError) as error:

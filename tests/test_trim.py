@@ -22,6 +22,21 @@ def test_search_finds_the_nearest_code(scale, expected):
     assert len(found.measured) <= 12
 
 
+def test_near_linear_law_takes_few_runs_in_batches():
+    curve = law(1.0, alpha=1.0)
+    batches = []
+
+    def batch(codes):
+        batches.append(list(codes))
+        return [curve(code) for code in codes]
+
+    found = trim.search(curve, batch=batch)
+    assert found.code == 55
+    assert batches[0] == [0, 127]
+    assert len(batches) <= 3
+    assert len(found.measured) <= 7
+
+
 def test_error_sign_follows_frequency():
     found = trim.search(lambda code: 1e6 * (1 + (code - 60.3) * 0.006))
     assert found.code == 60
@@ -76,3 +91,19 @@ def test_checked_temperatures():
     assert trim.checked_temperatures(27) == [27]
     assert trim.checked_temperatures(85) == [27, 85]
     assert trim.checked_temperatures(-40) == [-40, 27]
+
+
+# ---------------------------------------------------------------------------
+# Runs side by side
+# ---------------------------------------------------------------------------
+
+def test_together_keeps_the_order_of_calls():
+    assert trim.together([(pow, 2, 3), (pow, 3, 2), (abs, -4)]) == [8, 9, 4]
+
+
+def test_together_raises_a_failed_run():
+    def lost(code):
+        raise trim.tone.ToneError(f"no tone at code {code}")
+
+    with pytest.raises(trim.tone.ToneError):
+        trim.together([(abs, -1), (lost, 5)])
