@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/finosc.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= osc
 CORNER  ?= tt
 
-.PHONY: setup main test pytest signoff bench tables cases plots crossings mismatch lock clean
+.PHONY: setup main test pytest layout signoff bench tables cases plots crossings mismatch lock clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -28,8 +29,30 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
-	signoff run $(CONFIG)
+# The configurations run side by side, because the whole circuit's serial
+# trim chains leave most cores idle. Each one's report is printed whole once
+# all are done, and any failure fails the target.
+signoff: layout
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
+
+# Magic lists every finger apart, so the whole-circuit benches simulate its
+# netlists with parallel fingers folded into m=N mult=N. Each block is
+# extracted through its own configuration, which names no folded netlist.
+DRAWN := finosc_gm1 finosc_gm2 finosc_buf
+
+layout:
+	$(PYTHON) layout/finosc_layout.py
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) layout/merge_parallel.py $(DRAWN:%=build/extracted/%.spice)
 
 # ---------------------------------------------------------------------------
 # Design work
@@ -46,6 +69,7 @@ cases:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+	$$PYTHON_EXE layout/plot_layout.py
 
 # Long runs outside CI, each records its table in doc/
 crossings:

@@ -52,10 +52,4 @@ xsink      W       IBN    VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4 nf=1 ad=0.
 xrzero     first   comp   VSS     sky130_fd_pr__res_high_po    w=0.69 l=126.3  $ 60 kohm, zero in the left half plane
 xccomp     comp    W              sky130_fd_pr__cap_mim_m3_1   w=6.9 l=6.9     $ 0.1 pF, 2.4 degrees of lag at 1 MHz
 
-* Estimated wire loads
-cwire_first  first  VSS 5f
-cwire_w      W      VSS 10f
-cwire_zv     commonzv VSS 20f
-cwire_qw     commonqw VSS 20f
-
 .ends finosc_buf

@@ -12,9 +12,10 @@ xtailp sp    IBN VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.5 l=2 nf=1 ad=1.305
 xtailn sn    IBN VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.5 l=2 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  m=14 mult=14  $ 28 uA, 14 units of the diode
 xbiasn cas   IBN VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.5 l=2 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  m=1   $ 2 uA for the cascode bias
 
-* The cascode bias sits one mirror Vsg plus 0.2 V below VDD. The drop is the
-* bias current times a res_high_po, a ratio of resistors, so it holds across
-* corners while the pfet_01v8_lvt Vsg moves by 0.3 V.
+* The cascode bias sits one mirror Vsg plus about 0.2 V below VDD. The drop
+* is the beta-multiplier current through a res_high_po like its own, so it
+* is PTAT rather than a ratio of resistors, and rises with temperature while
+* the pfet_01v8_lvt Vsg falls.
 xbiasp cast  cast  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1   $ one mirror unit at 2 uA, same density as the mirror
 xbiasr cast  cas   VSS       sky130_fd_pr__res_high_po    w=0.69 l=211    $ 100 kohm, 0.2 V at 2 uA
 
@@ -43,11 +44,5 @@ xmiro  miro  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as
 * carries no body effect and leaves the mirror its drain voltage.
 xcasd  gate  cas   mird mird sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28  $ twice the mirror width for a low Vsg
 xcaso  Z     cas   miro miro sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28  $ matches xcasd
-
-* Estimated wire loads
-cwire_gate  gate  VSS 10f
-cwire_cas   cas   VSS 10f
-cwire_sp    sp    VSS 5f
-cwire_sn    sn    VSS 5f
 
 .ends finosc_gm1

@@ -117,8 +117,4 @@ xinn15  Z     VCM   T15   VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=3 nf=1 ad=0.49
 xdio15  d15   d15   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmir15  Z     d15   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* Estimated wire loads
-cwire_tap tap VSS 20f
-cwire_z   Z   VSS 20f
-
 .ends finosc_gm2
