@@ -46,6 +46,13 @@ def frequency_steps(gm):
     return frequency, 100 * (frequency[1:] / frequency[:-1] - 1)
 
 
+def largest_step(steps):
+    """Code at which the largest step in size starts, and that step."""
+    steps = numpy.asarray(steps, dtype=float)
+    code = int(numpy.argmax(numpy.abs(steps)))
+    return code, float(abs(steps[code]))
+
+
 def main():
     gm = []
     for code in range(CODES):
@@ -61,9 +68,12 @@ def main():
     except TransferError as error:
         report.fail(f"dac: {error}")
 
+    code, largest = largest_step(steps)
     report.emit("span_ratio",     frequency[-1] / frequency[0])
-    report.emit("step_max_pct",   numpy.max(numpy.abs(steps)))
+    report.emit("step_max_pct",   largest)
+    report.emit("step_max_code",  code)
     report.emit("step_min_pct",   numpy.min(steps))
+    report.emit("step_min_code",  int(numpy.argmin(steps)))
     report.emit("gm2_code0_us",   gm[0] * 1e6)
     report.emit("gm2_code55_us",  gm[55] * 1e6)
     report.emit("gm2_code127_us", gm[-1] * 1e6)

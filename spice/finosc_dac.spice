@@ -50,29 +50,36 @@ xbufrp  ranget rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 * included, sees the same switch drop. The self-biased cascodes hold the unit
 * drains of the diode and of the outputs at one voltage, because a drain
 * mismatch that follows temperature would show up as frequency drift.
+*
+* The units are sized from the kit's threshold mismatch. A step at a low code
+* switches one to seven units in each DAC, and the nominal step of 0.73 % at
+* tt leaves about 9 % of a step for mismatch. At tens of nA a unit stays in
+* weak inversion at any length, so only its area sets its match, and the
+* same area loads the gate lines that the DAC must charge at enable. 24 um2
+* with the start-up kick below brings the tails up within 8.3 us of enable.
 
 xcas1r  IBN     gate1   VSS      sky130_fd_pr__res_high_po w=0.69 l=211                                                    $ 100 kohm, 0.2 V at 2 uA
 xcas1d  gate1   IBN     diode1  VSS sky130_fd_pr__nfet_01v8_lvt w=10  l=1 nf=1 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=1    $ gm/ID 22 at 2 uA, Vgs below the units'
 xcas1o  ref2    IBN     sum1    VSS sky130_fd_pr__nfet_01v8_lvt w=10  l=1 nf=1 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=2 mult=2    $ 2 to 4.3 uA at the diode side's density
 
-xu1d    diode1  gate1   src1d   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=115 mult=115  $ 18 nA units, weak inversion
+xu1d    diode1  gate1   src1d   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ 24 um2, 1.7 % a unit at tt and 2.0 % at slow_cold, 13 to 21 nA
 xs1d    src1d   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115  $ unit switch, always on
-xu1f    sum1    gate1   src1f   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=115 mult=115  $ offset b = 115 units
+xu1f    sum1    gate1   src1f   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ offset b = 115 units
 xs1f    src1f   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115
 * bit k, 2^k units
-xu10    sum1    gate1   src10   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=1
+xu10    sum1    gate1   src10   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1
 xs10    src10   trimt0  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xu11    sum1    gate1   src11   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2 mult=2
+xu11    sum1    gate1   src11   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2 mult=2
 xs11    src11   trimt1  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-xu12    sum1    gate1   src12   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4 mult=4
+xu12    sum1    gate1   src12   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4 mult=4
 xs12    src12   trimt2  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xu13    sum1    gate1   src13   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8 mult=8
+xu13    sum1    gate1   src13   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8 mult=8
 xs13    src13   trimt3  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xu14    sum1    gate1   src14   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=16 mult=16
+xu14    sum1    gate1   src14   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16 mult=16
 xs14    src14   trimt4  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu15    sum1    gate1   src15   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=32 mult=32
+xu15    sum1    gate1   src15   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32 mult=32
 xs15    src15   trimt5  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xu16    sum1    gate1   src16   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=64 mult=64
+xu16    sum1    gate1   src16   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64 mult=64
 xs16    src16   trimt6  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
 * ---------------------------------------------------------------------------
@@ -88,24 +95,24 @@ xs16    src16   trimt6  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf
 xcas2d  ref2    ref2    diode2  diode2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   $ gm/ID 19 at 3 uA
 xcas2o  tailref ref2    sum2    sum2   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   $ same as xcas2d, 1.3 to 6.2 uA
 
-xu2d    diode2  ref2    src2d   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=170 mult=170  $ 12 to 26 nA units, weak inversion
+xu2d    diode2  ref2    src2d   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=170 mult=170  $ 24 um2, 2.0 % a unit at tt and 2.5 % at slow_cold, 9 to 26 nA
 xs2d    src2d   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=170 mult=170  $ unit switch, always on
-xu2f    sum2    ref2    src2f   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=115 mult=115  $ offset b = 115 units
+xu2f    sum2    ref2    src2f   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ offset b = 115 units
 xs2f    src2f   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115
 * bit k, 2^k units
-xu20    sum2    ref2    src20   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=1
+xu20    sum2    ref2    src20   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1
 xs20    src20   trimb0  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xu21    sum2    ref2    src21   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2 mult=2
+xu21    sum2    ref2    src21   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2 mult=2
 xs21    src21   trimb1  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-xu22    sum2    ref2    src22   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4 mult=4
+xu22    sum2    ref2    src22   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4 mult=4
 xs22    src22   trimb2  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xu23    sum2    ref2    src23   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8 mult=8
+xu23    sum2    ref2    src23   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8 mult=8
 xs23    src23   trimb3  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xu24    sum2    ref2    src24   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=16 mult=16
+xu24    sum2    ref2    src24   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16 mult=16
 xs24    src24   trimb4  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu25    sum2    ref2    src25   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=32 mult=32
+xu25    sum2    ref2    src25   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32 mult=32
 xs25    src25   trimb5  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xu26    sum2    ref2    src26   VDD sky130_fd_pr__pfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=64 mult=64
+xu26    sum2    ref2    src26   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64 mult=64
 xs26    src26   trimb6  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
 * ---------------------------------------------------------------------------
@@ -114,46 +121,54 @@ xs26    src26   trimb6  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf
 * The diode and every tail are built of the same unit and switch, ten and
 * three of them. RANGE low opens the switches of T1 to T15.
 
-xtrd    tailref tailref srctr   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=10 mult=10   $ 0.3 uA per unit at the nominal code, gm/ID 16
-xstrd   srctr   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=10 mult=10   $ 1 mV drop at code 127
+xtrd    tailref tailref srctr   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=10 mult=10   $ 0.3 uA per unit at the nominal code, W/L 0.25
+xstrd   srctr   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=10 mult=10   $ 1 mV drop at code 127
 
-xt0     T0      tailref srct0   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3    $ 0.4 to 1.86 uA, gm/ID 13 to 18, 0.23 V compliance
-xst0    srct0   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3    $ always on, matches the range switches
+xt0     T0      tailref srct0   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3    $ 0.4 to 1.86 uA, 48 um2 for 1 % between tails, 0.18 V compliance
+xst0    srct0   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3    $ always on, matches the range switches
 * T1 to T15, as T0 with their switches on RANGE
-xt1     T1      tailref srct1   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst1    srct1   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt2     T2      tailref srct2   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst2    srct2   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt3     T3      tailref srct3   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst3    srct3   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt4     T4      tailref srct4   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst4    srct4   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt5     T5      tailref srct5   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst5    srct5   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt6     T6      tailref srct6   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst6    srct6   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt7     T7      tailref srct7   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst7    srct7   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt8     T8      tailref srct8   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst8    srct8   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt9     T9      tailref srct9   VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst9    srct9   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt10    T10     tailref srct10  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst10   srct10  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt11    T11     tailref srct11  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst11   srct11  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt12    T12     tailref srct12  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst12   srct12  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt13    T13     tailref srct13  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst13   srct13  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt14    T14     tailref srct14  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst14   srct14  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xt15    T15     tailref srct15  VSS sky130_fd_pr__nfet_01v8     w=1   l=4 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=3 mult=3
-xst15   srct15  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29   pd=2.58  ps=2.58  m=3 mult=3
+xt1     T1      tailref srct1   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst1    srct1   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt2     T2      tailref srct2   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst2    srct2   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt3     T3      tailref srct3   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst3    srct3   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt4     T4      tailref srct4   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst4    srct4   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt5     T5      tailref srct5   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst5    srct5   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt6     T6      tailref srct6   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst6    srct6   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt7     T7      tailref srct7   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst7    srct7   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt8     T8      tailref srct8   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst8    srct8   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt9     T9      tailref srct9   VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst9    srct9   ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt10    T10     tailref srct10  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst10   srct10  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt11    T11     tailref srct11  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst11   srct11  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt12    T12     tailref srct12  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst12   srct12  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt13    T13     tailref srct13  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst13   srct13  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt14    T14     tailref srct14  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst14   srct14  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xt15    T15     tailref srct15  VSS sky130_fd_pr__nfet_01v8     w=2   l=8  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3 mult=3
+xst15   srct15  ranget  VSS     VSS sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58 as=0.58   pd=4.58  ps=4.58  m=3 mult=3
 
-* Estimated wire loads
-cwire_gate1   gate1   VSS 20f
-cwire_ref2    ref2    VSS 20f
-cwire_tailref tailref VSS 20f
+* ---------------------------------------------------------------------------
+* Start-up kick
+* ---------------------------------------------------------------------------
+* At enable the second DAC's gate line starts at VDD, and I1 alone would take
+* tens of microseconds to pull it down. Until the tail diode carries
+* current, xsup holds kick high and xk2 pulls the line down. xk2e cuts the
+* path while the bias is off, so the kick draws nothing in power-down.
+
+xsup    kick    IBN     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 1 to 150 nA, far weaker than xsdet
+xsdet   kick    tailref VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=1  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ low threshold, on at the least tailref of 0.55 V
+xk2     ref2    kick    kickmid VSS sky130_fd_pr__nfet_01v8     w=1   l=0.5 nf=1 ad=0.29  as=0.29   pd=2.58  ps=2.58    $ pulls ref2 down while kick is high
+xk2e    kickmid IBN     VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5 nf=1 ad=0.58  as=0.58   pd=4.58  ps=4.58    $ off with the bias
 
 .ends finosc_dac

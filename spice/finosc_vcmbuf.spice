@@ -83,7 +83,7 @@ xccn       compn   VCM                     sky130_fd_pr__cap_mim_m3_1  w=10   l=
 * and vb at VSS, so VCM is left at high impedance. With IBN up xoffsink wins
 * and off sits within 40 mV of VSS.
 
-xoffpull   off     IBN     VDD     VDD     sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ 60 nA at tt, 0.22 uA at fast_hot
+xoffpull   off     IBN     VDD     VDD     sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ 75 nA at tt, 0.28 uA at fast_hot, l=20 fails the ss model check
 xoffsink   off     IBN     VSS     VSS     sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58      $ 0.5 uA capacity
 xoffinvp   offb    off     VDD     VDD     sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffinvn   offb    off     VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
