@@ -643,7 +643,7 @@ def dac():
     tails = [f"T{k}" for k in range(16)]
     block = Block("finosc_dac", ["VDD", "VSS", "IBN", "RANGE", *trims, *tails], track_pitch=0.7)
     nunit  = part("nfet", 2, 12)
-    punit  = part("pfet", 2, 12)
+    punit  = part("pfet", 4, 12)
     tunit  = part("nfet", 2, 8)
     nswitch = part("nfet", 0.42, 0.15)
     pswitch = part("pfet", 0.42, 0.15)
@@ -664,12 +664,12 @@ def dac():
     array(block, tunit, spread(counts, 2, 29), nets, mos("VSS", "VSS", "VSS", "VSS"))
 
     # First DAC: switches, then the common-centroid unit array
-    counts = {"d": 115, "f": 115, **bits}
+    counts = {"d": 120, "f": 120, **bits}
     sources = {"d": "src1d", "f": "src1f", **{k: f"src1{k}" for k in bits}}
     gates = {"d": "VDD", "f": "VDD", **{k: f"trimt{k}" for k in bits}}
-    switches(block, nswitch, counts, {label: mos(sources[label], gates[label], "VSS", "VSS") for label in counts}, 179)
+    switches(block, nswitch, counts, {label: mos(sources[label], gates[label], "VSS", "VSS") for label in counts}, 184)
     nets = {label: mos("diode1" if label == "d" else "sum1", "gate1", sources[label], "VSS") for label in counts}
-    array(block, nunit, spread(counts, 15, 24), nets, mos("VSS", "VSS", "VSS", "VSS"))
+    array(block, nunit, spread(counts, 15, 25), nets, mos("VSS", "VSS", "VSS", "VSS"))
 
     # First DAC cascodes and their bias resistor
     dummy = (ncas, mos("VSS", "VSS", "VSS", "VSS"))
@@ -694,12 +694,12 @@ def dac():
     block.row(row)
 
     # Second DAC: the common-centroid unit array, then its switches
-    counts = {"d": 170, "f": 115, **bits}
+    counts = {"d": 175, "f": 120, **bits}
     sources = {"d": "src2d", "f": "src2f", **{k: f"src2{k}" for k in bits}}
     gates = {"d": "VSS", "f": "VSS", **{k: f"trimb{k}" for k in bits}}
     nets = {label: mos("diode2" if label == "d" else "sum2", "ref2", sources[label], "VDD") for label in counts}
-    array(block, punit, spread(counts, 16, 26), nets, mos("VDD", "VDD", "VDD", "VDD"))
-    switches(block, pswitch, counts, {label: mos(sources[label], gates[label], "VDD", "VDD") for label in counts}, 206)
+    array(block, punit, spread(counts, 16, 27), nets, mos("VDD", "VDD", "VDD", "VDD"))
+    switches(block, pswitch, counts, {label: mos(sources[label], gates[label], "VDD", "VDD") for label in counts}, 211)
     return block
 
 
@@ -713,35 +713,35 @@ SEGMENTS = 16
 def gm2():
     tails = [f"T{k}" for k in range(SEGMENTS)]
     block = Block("finosc_gm2", ["VDD", "VSS", "INP", "VCM", "Z", *tails], track_pitch=1.6, trunk_pitch=2.0)
-    pair   = part("nfet_lvt", 1.7, 3)
-    load   = part("pfet_lvt", 1.2, 1, gate="bottom")
+    pair    = part("nfet_lvt", 1.7, 3)
+    load    = part("pfet_lvt", 1, 4, gate="bottom")
     divider = part("res_high", 0.69, 21.1, flip=True)
-    top    = part("mim", 20, 20)
-    bottom = part("mim", 16, 16)
+    top     = part("mim", 20.4, 20.4)
+    bottom  = part("mim", 16, 16)
     half = SEGMENTS // 2
 
     # Compensated divider upside down under its capacitors, so that the
-    # plates and the divider's ends meet in one channel
+    # plates and the divider's ends meet in one channel. The tap takes the
+    # top plate of both capacitors, because a bottom plate on the tap would
+    # add its capacitance to the substrate below the divider's lower half.
     block.row([*chain(divider, 10, "INP", "tap", "divt"), *chain(divider, 10, "tap", "VCM", "divb")])
-    block.row([(top, {"top": "INP", "bottom": "tap"}), (bottom, {"top": "tap", "bottom": "VCM"})])
+    block.row([(top, {"top": "tap", "bottom": "INP"}), (bottom, {"top": "tap", "bottom": "VCM"})])
 
     # Two rows of eight input pairs face each other across one channel that
     # holds all their gates, and each has its mirrors on its far side, gates
     # contacted on the same side as the drains, so that a mirror node stays
     # within one channel. Each segment's P and N stand side by side, every
-    # second segment turns round, and the mirror rows take one or two dummies
-    # a segment to keep the pairs' pitch.
+    # second segment turns round, and a dummy closes each segment's mirror.
     rows = {}
     for first in (0, half):
         mirrors, pairs = [mos("VDD", "VDD", "VDD", "VDD")], [mos("VSS", "VSS", "VSS", "VSS")]
         for k in range(first, first + half):
             diode, mirror = mos(f"d{k}", f"d{k}", "VDD", "VDD"), mos("Z", f"d{k}", "VDD", "VDD")
             p, n = mos(f"d{k}", "tap", f"T{k}", "VSS"), mos("Z", "VCM", f"T{k}", "VSS")
-            mirrors += [diode, mirror] if k % 2 == 0 else [mirror, diode]
-            mirrors += [mirrors[0]] * (1 + k % 2)
+            mirrors += ([diode, mirror] if k % 2 == 0 else [mirror, diode]) + mirrors[:1]
             pairs += [p, n] if k % 2 == 0 else [n, p]
         rows[first] = (mirrors, pairs + pairs[:1])
-    for one, nets in ((part("pfet_lvt", 1.2, 1, gate="bottom", flip=True), rows[half][0]), (pair, rows[half][1]),
+    for one, nets in ((part("pfet_lvt", 1, 4, gate="bottom", flip=True), rows[half][0]), (pair, rows[half][1]),
                       (part("nfet_lvt", 1.7, 3, flip=True), rows[0][1]), (load, rows[0][0])):
         block.row([(one, terminals) for terminals in nets])
     return block

@@ -44,28 +44,30 @@ xbufrn  ranget rangeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xbufrp  ranget rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------------------
-* First DAC, I1 = IBN (115 + code) / 115
+* First DAC, I1 = IBN (120 + code) / 120
 * ---------------------------------------------------------------------------
 * Each unit is an nfet with its own source switch, so every unit, the diode's
 * included, sees the same switch drop. The self-biased cascodes hold the unit
 * drains of the diode and of the outputs at one voltage, because a drain
 * mismatch that follows temperature would show up as frequency drift.
 *
-* The units are sized from the kit's threshold mismatch. A step at a low code
-* switches one to seven units in each DAC, and the nominal step of 0.73 % at
-* tt leaves about 9 % of a step for mismatch. At tens of nA a unit stays in
-* weak inversion at any length, so only its area sets its match, and the
-* same area loads the gate lines that the DAC must charge at enable. 24 um2
-* with the start-up kick below brings the tails up within 8.3 us of enable.
+* The units are sized from the kit's threshold mismatch. At tens of nA a unit
+* stays in weak inversion at any length, so only its area sets its match, and
+* the same area loads the gate lines that the DAC must charge at enable. The
+* nominal step at slow_cold is 0.74 % at code 0, which leaves little for
+* mismatch at the low codes and at the carries into bits 3 to 5. The pfet
+* units of the second DAC, whose threshold spread is 1.7 times the nfet's,
+* therefore take 48 um2 against 24 um2, and with the start-up kick below the
+* tails settle within 12 us of enable at slow_cold.
 
 xcas1r  IBN     gate1   VSS      sky130_fd_pr__res_high_po w=0.69 l=211                                                    $ 100 kohm, 0.2 V at 2 uA
 xcas1d  gate1   IBN     diode1  VSS sky130_fd_pr__nfet_01v8_lvt w=10  l=1 nf=1 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=1    $ gm/ID 22 at 2 uA, Vgs below the units'
 xcas1o  ref2    IBN     sum1    VSS sky130_fd_pr__nfet_01v8_lvt w=10  l=1 nf=1 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=2 mult=2    $ 2 to 4.3 uA at the diode side's density
 
-xu1d    diode1  gate1   src1d   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ 24 um2, 1.7 % a unit at tt and 2.0 % at slow_cold, 13 to 21 nA
-xs1d    src1d   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115  $ unit switch, always on
-xu1f    sum1    gate1   src1f   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ offset b = 115 units
-xs1f    src1f   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115
+xu1d    diode1  gate1   src1d   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=120 mult=120  $ 24 um2, 1.7 % a unit at tt and 2.0 % at slow_cold, 13 to 21 nA
+xs1d    src1d   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 mult=120  $ unit switch, always on
+xu1f    sum1    gate1   src1f   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=120 mult=120  $ offset b = 120 units
+xs1f    src1f   VDD     VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 mult=120
 * bit k, 2^k units
 xu10    sum1    gate1   src10   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1
 xs10    src10   trimt0  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
@@ -83,7 +85,7 @@ xu16    sum1    gate1   src16   VSS sky130_fd_pr__nfet_01v8     w=2   l=12 nf=1 
 xs16    src16   trimt6  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
 * ---------------------------------------------------------------------------
-* Second DAC, I2 = I1 (115 + code) / 170
+* Second DAC, I2 = I1 (120 + code) / 175
 * ---------------------------------------------------------------------------
 * Mirror of the first, with pfet units switched at VDD. The units are
 * pfet_01v8 and the cascodes pfet_01v8_lvt in wells tied to their sources,
@@ -95,24 +97,24 @@ xs16    src16   trimt6  VSS     VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf
 xcas2d  ref2    ref2    diode2  diode2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   $ gm/ID 19 at 3 uA
 xcas2o  tailref ref2    sum2    sum2   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   $ same as xcas2d, 1.3 to 6.2 uA
 
-xu2d    diode2  ref2    src2d   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=170 mult=170  $ 24 um2, 2.0 % a unit at tt and 2.5 % at slow_cold, 9 to 26 nA
-xs2d    src2d   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=170 mult=170  $ unit switch, always on
-xu2f    sum2    ref2    src2f   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=115 mult=115  $ offset b = 115 units
-xs2f    src2f   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=115 mult=115
+xu2d    diode2  ref2    src2d   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=175 mult=175  $ 48 um2, 2.1 % a unit at tt and 2.5 % at slow_cold, 9 to 26 nA
+xs2d    src2d   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=175 mult=175  $ unit switch, always on
+xu2f    sum2    ref2    src2f   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=120 mult=120  $ offset b = 120 units
+xs2f    src2f   VSS     VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 mult=120
 * bit k, 2^k units
-xu20    sum2    ref2    src20   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1
+xu20    sum2    ref2    src20   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=1
 xs20    src20   trimb0  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xu21    sum2    ref2    src21   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2 mult=2
+xu21    sum2    ref2    src21   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2 mult=2
 xs21    src21   trimb1  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-xu22    sum2    ref2    src22   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4 mult=4
+xu22    sum2    ref2    src22   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4 mult=4
 xs22    src22   trimb2  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xu23    sum2    ref2    src23   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8 mult=8
+xu23    sum2    ref2    src23   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8 mult=8
 xs23    src23   trimb3  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xu24    sum2    ref2    src24   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16 mult=16
+xu24    sum2    ref2    src24   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16 mult=16
 xs24    src24   trimb4  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu25    sum2    ref2    src25   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32 mult=32
+xu25    sum2    ref2    src25   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32 mult=32
 xs25    src25   trimb5  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xu26    sum2    ref2    src26   VDD sky130_fd_pr__pfet_01v8     w=2   l=12 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64 mult=64
+xu26    sum2    ref2    src26   VDD sky130_fd_pr__pfet_01v8     w=4   l=12 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=64 mult=64
 xs26    src26   trimb6  VDD     VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 
 * ---------------------------------------------------------------------------
