@@ -256,6 +256,15 @@ class Placed:
         return self.dy + self.part.y1
 
 
+def wired(placed_rows):
+    """Every connected terminal, with its row index and placed part."""
+    for k, placed in enumerate(placed_rows):
+        for p in placed:
+            for terminal, net in p.nets.items():
+                if net:
+                    yield k, p, terminal, net
+
+
 class Block:
     def __init__(self, name, ports, track_pitch=TRACK_PITCH, trunk_pitch=TRUNK_PITCH):
         self.name, self.ports = name, ports
@@ -305,16 +314,12 @@ class Block:
         count = len(placed_rows)
         lower = [dict() for _ in range(count + 1)]  # nets rising from the row below
         upper = [dict() for _ in range(count + 1)]  # nets falling from the row above
-        for k, placed in enumerate(placed_rows):
-            for p in placed:
-                for terminal, net in p.nets.items():
-                    if not net:
-                        continue
-                    x, _, direction, _ = p.part.terminals[terminal]
-                    if direction < 0:
-                        upper[k].setdefault(net, []).append(p.x + x)
-                    else:
-                        lower[k + 1].setdefault(net, []).append(p.x + x)
+        for k, p, terminal, net in wired(placed_rows):
+            x, _, direction, _ = p.part.terminals[terminal]
+            if direction < 0:
+                upper[k].setdefault(net, []).append(p.x + x)
+            else:
+                lower[k + 1].setdefault(net, []).append(p.x + x)
 
         # A net that meets one channel from both sides takes a single track
         # there, in a band between the two sides. A stub from below may not
@@ -414,17 +419,13 @@ class Block:
                 cell.add(gdstk.Reference(p.part.cell, (p.x, p.y + p.dy), x_reflection=p.part.flip))
 
         # Stubs and vias from each terminal to its track
-        for k, placed in enumerate(placed_rows):
-            for p in placed:
-                for terminal, net in p.nets.items():
-                    if not net:
-                        continue
-                    tx, ty, direction, layer = p.part.terminals[terminal]
-                    x, y0 = p.x + tx, p.y + p.dy + ty
-                    channel = track_y[k] if direction < 0 else track_y[k + 1]
-                    side = "up" if direction < 0 else "low"
-                    ty1 = next(t for t, _, s in channel[net] if s in (side, "mid"))
-                    self.stub(x, y0, ty1, layer)
+        for k, p, terminal, net in wired(placed_rows):
+            tx, ty, direction, layer = p.part.terminals[terminal]
+            x, y0 = p.x + tx, p.y + p.dy + ty
+            channel = track_y[k] if direction < 0 else track_y[k + 1]
+            side = "up" if direction < 0 else "low"
+            ty1 = next(t for t, _, s in channel[net] if s in (side, "mid"))
+            self.stub(x, y0, ty1, layer)
 
         # Tracks and trunks
         reach = {}
