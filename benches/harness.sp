@@ -26,11 +26,15 @@ rref   vrefsrc vref 1k
 * ---------------------------------------------------------------------------
 * A deck that needs an operating point with the IP enabled sets awake to 1.
 * A deck that changes range while running sets tsw. RANGE flips at tsw and
-* HOLD is high for 1 us on each side of it.
+* HOLD is high for thold on each side of it, 96 cycles of the 32 MHz
+* control clock in all. The hold switches kick vcm and the kick level, and
+* both recover within about 1 us, so the hold ends in the same state.
+
+.param thold = 1.5u
 
 ven    ensrc    0 pwl(0 {awake*vdd} {ten} {awake*vdd} {ten + 1n} {vdd})
-vhold  holdsrc  0 pwl(0 {hold*vdd} {tsw - 1u} {hold*vdd} {tsw - 1u + 1n} {vdd}
-+                      {tsw + 1u} {vdd} {tsw + 1u + 1n} {hold*vdd})
+vhold  holdsrc  0 pwl(0 {hold*vdd} {tsw - thold} {hold*vdd} {tsw - thold + 1n} {vdd}
++                      {tsw + thold} {vdd} {tsw + thold + 1n} {hold*vdd})
 vrange rangesrc 0 pwl(0 {rng*vdd} {tsw} {rng*vdd} {tsw + 1n} {(1 - rng)*vdd})
 vtrim0 trimsrc0 0 {bit0*vdd}
 vtrim1 trimsrc1 0 {bit1*vdd}

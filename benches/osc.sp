@@ -11,21 +11,20 @@
 .include benches/harness.sp
 
 .control
-save v(out) i(vsup) v(xdut.vcm) v(xdut.xagc.gate) @m.xdut.xagc.xtriode.msky130_fd_pr__pfet_01v8_lvt[vth]
+save v(out) i(vsup) v(xdut.xagc.gate) v(xdut.xagc.park)
 tran 5n 120u 0 5n
 
 meas tran idd_avg avg i(vsup) from=100u to=120u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
+* Settled gate as a share of its travel from the park down to the floor at
+* VSS, where the loop's output devices leave saturation.
 meas tran gate_avg avg v(xdut.xagc.gate) from=100u to=120u
-meas tran vcm_avg  avg v(xdut.vcm)       from=100u to=120u
-meas tran vth_avg  avg @m.xdut.xagc.xtriode.msky130_fd_pr__pfet_01v8_lvt[vth] from=100u to=120u
-let tri_vsg_mv  = (vcm_avg - gate_avg)*1e3
-let tri_vov_mv  = tri_vsg_mv - abs(vth_avg)*1e3
+meas tran park_avg avg v(xdut.xagc.park) from=100u to=120u
+let tri_place   = (park_avg - gate_avg)/park_avg
 let tri_gate_mv = gate_avg*1e3
-echo "tri_vsg_mv = $&tri_vsg_mv"
-echo "tri_vov_mv = $&tri_vov_mv"
+echo "tri_place = $&tri_place"
 echo "tri_gate_mv = $&tri_gate_mv"
 
 set wr_singlescale

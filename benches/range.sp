@@ -22,13 +22,13 @@ wrdata range_high.dat v(out)
 * low range
 alterparam rng = 0
 reset
-save v(out) v(xdut.vcm) v(xdut.xagc.gate) @m.xdut.xagc.xtriode.msky130_fd_pr__pfet_01v8_lvt[vth]
+save v(out) v(xdut.vcm) v(xdut.xagc.gate) v(xdut.xagc.park)
 tran 20n 320u 0 20n
 wrdata range_low.dat v(out) v(xdut.vcm)
 
+* Settled gate as a share of its travel from the park to the floor at VSS
 meas tran gate_low avg v(xdut.xagc.gate) from=240u to=320u
-meas tran vcm_low  avg v(xdut.vcm)       from=240u to=320u
-meas tran vth_low  avg @m.xdut.xagc.xtriode.msky130_fd_pr__pfet_01v8_lvt[vth] from=240u to=320u
-let tri_vov_low_mv = (vcm_low - gate_low - abs(vth_low))*1e3
-echo "tri_vov_low_mv = $&tri_vov_low_mv"
+meas tran park_low avg v(xdut.xagc.park) from=240u to=320u
+let tri_place_low = (park_low - gate_low)/park_low
+echo "tri_place_low = $&tri_place_low"
 .endc

@@ -70,10 +70,12 @@ rpin      out     0 100k
 vqvcm     qvcm    0 dc 1.0 ac 1
 xvcm      vdd 0 qvcm vcm ibnvcm finosc_vcmbuf
 
-xr1ah     z1      r1am 0 sky130_fd_pr__res_high_po    w=0.69 l=22.2
-xr1ag     r1am    x       sky130_fd_pr__res_generic_po w=0.33 l=10.8
-xr1bh     x       r1bm 0 sky130_fd_pr__res_high_po    w=0.69 l=9.3
-xr1bg     r1bm    vcm     sky130_fd_pr__res_generic_po w=0.33 l=4.7
+xr1ah     z1      r1am 0 sky130_fd_pr__res_high_po    w=0.69 l=18.3
+xr1ag     r1am    x       sky130_fd_pr__res_generic_po w=0.33 l=9.07
+xr1bh     x       r1bm 0 sky130_fd_pr__res_high_po    w=0.69 l=5.30
+xr1bg     r1bm    r1tap   sky130_fd_pr__res_generic_po w=0.33 l=2.95
+xr1ch     r1tap   r1cm 0 sky130_fd_pr__res_high_po    w=0.69 l=6.72
+xr1cg     r1cm    vcm     sky130_fd_pr__res_generic_po w=0.33 l=3.61
 xc1       z1      0       sky130_fd_pr__cap_mim_m3_1   w=50 l=50
 vz1       z1src   0 1.0
 rz1       z1src   z1 1meg

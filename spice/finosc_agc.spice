@@ -1,164 +1,294 @@
 * ---------------------------------------------------------------------------
 * finosc_agc.spice       amplitude loop with triode across R1b
 * ---------------------------------------------------------------------------
-.subckt finosc_agc VDD VSS OUT VCM X VTOP VCMQ HOLDI HOLDB IBN RANGE
+.subckt finosc_agc VDD VSS OUT OUTQ VCM X R1TAP VREF VTOP VCMQ VBOT HOLDI HOLDB IBN RANGE
 
 * ---------------------------------------------------------------------------
-* Bias mirrors
+* Bias
 * ---------------------------------------------------------------------------
 
-xibn      IBN      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=8 mult=8   $ 2 uA diode, gm/ID 20 at 250 nA a unit
-xpfeed    pmirror  IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ one unit, 250 nA
-xpmirror  pmirror  pmirror  VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=4 mult=4   $ 62.5 nA a unit
-xbfeed    bleed    pmirror  VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ 64 nA
-xbleed    bleed    bleed    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.5  l=2    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1   $ small diode, settles within 2 us of enable
-xtfeed    ptail    bleed    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=8    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ quarter of the W/L, 16 nA
-xtdiode   ptail    ptail    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ minimum area, settles within 1 us
+xibn      IBN      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=16   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ 2 uA diode, gm/ID 8 so the follower sinks match
+xeafeed   pea      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=16   nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ 350 nA
+xea       pea      pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ diode for the small pfet copies
+xfafeedhi fahigh   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=3.9  l=16   nf=1 ad=1.131 as=1.131 pd=8.58  ps=8.58           $ 1.9 uA, high range only
+xfarange  pfa      RANGE    fahigh   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xfa       pfa      pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ fast-path diode
+
+xrangen   rangeb   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ minimum inverter
+xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------------------
-* Peak detector
+* Crest timing from OUTQ
 * ---------------------------------------------------------------------------
-* The follower gate sees OUT through a coupling capacitor and rests at
-* VCMQ, so the detector reads the peak about OUT's own DC level.
+* OUTQ is compared with its own mean, so the buffer offset at W2 does not
+* move the sampling instant on the 25 mV low-range quadrature tone.
 
-xcouple   OUT      tap      sky130_fd_pr__cap_mim_m3_1  w=38 l=38                                                        $ 2.9 pF, corner 25 kHz with the bias resistor
-xtapbias  tap      VCMQ     VSS      sky130_fd_pr__res_high_po   w=0.35 l=2200                                            $ 2.2 Mohm, 0.5 % gain loss at 250 kHz
+xqres     OUTQ     qref     VSS      sky130_fd_pr__res_high_po   w=0.35 l=2200                                                          $ 2.2 Mohm
+xqcap     qref     VSS      sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                                      $ 5 pF, 11 us, 1.6 mV ripple at 250 kHz
+xqshort   OUTQ     HOLDI    qref     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ presets the mean while held
 
-xpeak     VDD      tap      held     VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ deep weak inversion at 23 nA, W twice the replica
-xheldsink held     bleed    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.5  l=8    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1   $ 23 nA bleed, droop 12 mV/us
-xholdcap  held     VSS      sky130_fd_pr__cap_mim_m3_1  w=31 l=31                                                        $ 1.9 pF, ripple 48 mV p-p at 250 kHz
+xctail    ctail    IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=6    l=16   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58          $ 3 uA
+xcinq     cdiode   OUTQ     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ small gate, little kickback into W2
+xcinr     cout     qref     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ matches xcinq
+xcload    cdiode   cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xcmirror  cout     cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ cout high from crest to trough
 
-* Replica at the target level. The target tap sits 25 mV below VTOP,
-* which with the 2:1 follower ratio holds the peak between 92 and 102 mV
-* from slow_cold to fast_hot.
-xtargettop target  VTOP     VSS      sky130_fd_pr__res_high_po   w=0.35 l=980                                             $ 1.0 Mohm
-xtargetbot VCMQ    target   VSS      sky130_fd_pr__res_high_po   w=0.35 l=3020                                            $ 3.0 Mohm, 25 nA from VTOP to VCMQ
-xtargetcap target  VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                        $ 0.2 pF
-xreplica  VDD      target   replica  VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=1   $ same bleed as the peak follower
-xrepsink  replica  bleed    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.5  l=8    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1   $ matches xheldsink
-xrepcap   replica  VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                        $ 0.2 pF
+xinv1n    trkwant  cout     starve   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstarve   starve   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA, ends the track 80 ns after the crossing
+xdelaycap trkwant  VSS      sky130_fd_pr__cap_mim_m3_1  w=6  l=6                                                                        $ 70 fF
+xinv1p    trkwant  cout     VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xinv2n    xfrwant  trkwant  VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xinv2p    xfrwant  trkwant  VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* Precharge source. It follows VTOP rather than the target, so the hold
-* capacitor starts a little above the replica and the loop does not wind
-* the gate up while the tone grows. The bias start-up lifts the held node
-* to about 1 V, and the 500 nA sink brings it down well before release.
-xpre      VDD      VTOP     precharge VSS     sky130_fd_pr__nfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=32 mult=32  $ 15.6 nA a unit, near the replica density
-xpresink  precharge IBN     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=2 mult=2   $ 500 nA from the input diode, which wakes first
+* Non-overlapping phases: track from trough to crest, transfer from crest
+* to trough. Each phase waits for the other's delayed copy to fall.
+xtrkn1    track    xfrwant  VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xtrkn2    track    xferd    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xtrkp1    trkmid   xfrwant  VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xtrkp2    track    xferd    trkmid   VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xxfrn1    xfer     trkwant  VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxfrn2    xfer     trackd   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxfrp1    xfrmid   trkwant  VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xxfrp2    xfer     trackd   xfrmid   VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+
+xtd1n     trackb   track    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ long devices set the 3 ns gap
+xtd1p     trackb   track    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xtd2n     trackd   trackb   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xtd2p     trackd   trackb   VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxd1n     xferb    xfer     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxd1p     xferb    xfer     VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxd2n     xferd    xferb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxd2p     xferd    xferb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* Missing-crest timers. Each phase resets the other's timer, and a phase
+* that lasts about 10 us closes both switches as while held, so the error
+* amplifier sees the follower's mean. Without them a crest lost in gm1
+* compression, where OUTQ's mean moves faster than qref, froze the held
+* level and the tone died.
+xtimertsr timert   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA
+xtimertc  timert   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF, 0.8 V in 10 us
+xtimertrs timert   xfer     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each transfer
+xtimerxsr timerx   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA
+xtimerxc  timerx   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF
+xtimerxrs timerx   track    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each track
+xstalen1  staleb   timert   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstalen2  staleb   timerx   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstalep1  stalemid timert   VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=1    nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xstalep2  staleb   timerx   stalemid VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=1    nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xforcen1  force    staleb   forcemid VSS      sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26           $ force = stale or HOLDI
+xforcen2  forcemid HOLDB    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xforcep1  force    staleb   VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xforcep2  force    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* Switch drives, both switches closed while forced
+xs1nor1   s1b      track    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs1nor2   s1b      force    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs1nor3   s1mid    track    VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xs1nor4   s1b      force    s1mid    VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xs1invn   s1       s1b      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs1invp   s1       s1b      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xs2nor1   s2b      xfer     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs2nor2   s2b      force    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs2nor3   s2mid    xfer     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xs2nor4   s2b      force    s2mid    VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xs2invn   s2       s2b      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xs2invp   s2       s2b      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------------------
-* Integral path
+* Crest detector and replica
+* ---------------------------------------------------------------------------
+* The follower tracks OUT in both directions, because its 4 uA sink slews
+* the source node far faster than the tone. The track capacitor follows it
+* from trough to crest and keeps the crest, then hands it to the error
+* amplifier's gate from crest to trough. The held level is fresh every
+* period and never droops. The replica runs through identical switches and
+* capacitors, so their charge injection cancels. Each transfer shares charge
+* with the pair's gate as well, so the held capacitor is kept small. At 1 pF
+* a transfer moved the held level only half way to the crest, which added
+* about a period of lag to the loop.
+
+xcouple   OUT      tap      sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                                      $ 5 pF, 20 times the follower's gate load
+xtapbias  tap      VCMQ     VSS      sky130_fd_pr__res_high_po   w=0.35 l=2200                                                          $ 2.2 Mohm, corner 14 kHz
+xtapn     tap      HOLDI    VCMQ     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ recentres the coupling capacitor while held
+xtapp     tap      HOLDB    VCMQ     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+xpeak     VDD      tap      follow   VSS      sky130_fd_pr__nfet_01v8_lvt w=12   l=10   nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58          $ 120 um2, 0.7 mV sigma against the replica
+xpeaksink follow   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=16   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2 mult=2 $ 4 uA, 0.35 % sigma, 0.1 mV at the follower
+xs1       follow   s1       track_c  VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ track switch
+xtrackcap track_c  VSS      sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6                                                                  $ 2 pF, 20 ns with the follower
+xs2       track_c  s2       held     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ transfer switch
+xheldcap  held     VSS      sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8                                                                  $ 0.5 pF, holds the pair's gate against its tail
+
+xrep      VDD      VTOP     rfollow  VSS      sky130_fd_pr__nfet_01v8_lvt w=12   l=10   nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58          $ matches xpeak
+xrepsink  rfollow  IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=16   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2 mult=2 $ matches xpeaksink
+xs1r      rfollow  s1       rtrack   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ matches xs1
+xrtrackc  rtrack   VSS      sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6                                                                  $ matches xtrackcap
+xs2r      rtrack   s2       rheld    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ matches xs2
+xrheldcap rheld    VSS      sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8                                                                  $ matches xheldcap
+
+* ---------------------------------------------------------------------------
+* Error amplifier
+* ---------------------------------------------------------------------------
+* The pair's gates are the transfer capacitors. Both drains fold into
+* mirrors, because at fast_hot the held levels sit near 0.4 V and a simple
+* mirror load could not lift the gate to its 0.85 V settled level. The tail
+* is 1.7 nA on the low range and 39 nA on the high range and sets both gains.
+* The series resistor is 2.4 Mohm on the low range and 0.55 Mohm on the
+* high range. The low-range tail was 5 nA, and with the four times longer
+* crest delay its envelope rang with a period near 60 us and squegged at
+* code 0, so its three stacked devices set the proportional gain to a
+* third.
+
+xeatail   eatail   pea      eatailm  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 1.7 nA through the stack
+xeatailm  eatailm  pea      eatailt  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xeatailt  eatailt  pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xeatailhi eahigh   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 37 nA more on the high range
+xearange  eatail   rangeb   eahigh   VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xeaheld   eaheld   held     eatail   eatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=20   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ 400 um2, 1.0 mV sigma across the pair
+xearep    earep    rheld    eatail   eatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=20   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ matches xeaheld
+xeahdiode eaheld   eaheld   VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ 40 um2 mirrors, 0.5 mV at the input each
+xeahcopy  eapdiode eaheld   VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xeapdiode eapdiode eapdiode VDD      VDD      sky130_fd_pr__pfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xeapout   gate     eapdiode VDD      VDD      sky130_fd_pr__pfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ sources the held side
+xeardiode earep    earep    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xearout   gate     earep    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ sinks the replica side
+
+* ---------------------------------------------------------------------------
+* Fast paths
+* ---------------------------------------------------------------------------
+* Upward, high range only: a second pair compares the held levels, and its
+* held side gives current only above 0.6 of its tail, which it reaches
+* 14 mV below balance, about a fifth of the target on OUT. It is dead
+* around the settled tone and raises the gate quickly once the tone falls
+* well short. On the low range it squegged against the downward path.
+
+xfatail   fatail   pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1.9 uA, high range only
+xfaheld   faup     held     fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ weak inversion at 1.9 uA, so the dead zone is 14 mV wide
+xfarep    VSS      rheld    fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
+xfaref    faref    pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.2  l=2    nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 of the tail
+xfarefd   faref    faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfarefu   faup     faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfudiode  faup     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ takes the excess only
+xfumute   faup     clipped  VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ off for 30 us after a clip
+xfucopy   fupd     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfupd     fupd     fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfuout    integ    fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ raises the gate toward the park
+
+* Downward: OUT's own crest against 150 % of the target on the low range
+* and 120 % on the high range, in continuous time.
+* Sampled crests misread in gm1 compression, where OUT and OUTQ distort and
+* OUTQ's mean moves, so the held levels cannot bring the tone down from
+* there. This path acts within the cycle on both ranges, limits the first
+* overshoot and is dead around the settled tone, 15 mV below its threshold.
+* On the high range it pulls the gate itself. On the low range it drains the
+* integrator alone, because a share through the series resistor moved the
+* gate faster than the envelope could answer and the tone squegged. The
+* low-range drain is a third of the excess, because the whole excess took
+* the gate 40 mV past its settled level within two periods and the tone
+* died for about 100 us. The low range keeps the 150 % threshold, because
+* at 120 % its drain ran on after the first overshoot and the tone fell to a
+* fifth of the target before it recovered.
+xcliptop  VREF     vclip    VSS      sky130_fd_pr__res_high_po   w=0.35 l=1000                                                          $ 1 Mohm
+xclipbot  vclip    VTOP     VSS      sky130_fd_pr__res_high_po   w=0.35 l=1000                                                          $ 1 Mohm, vclip midway to VREF
+xcliplow  vclip    cliplwr  VSS      sky130_fd_pr__res_high_po   w=0.35 l=500                                                           $ 0.5 Mohm, vclip a quarter of the way on the high range
+xclipsel  cliplwr  rangeb   VTOP     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xcliptail cliptail IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA on both ranges
+xcliphigh cliphigh IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA more on the high range
+xcliprng  cliptail RANGE    cliphigh VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xcliptap  clipd    tap      cliptail VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclipref  VDD      vclip    cliptail VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclipoff  clipd    pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ half the tail, 0.3 uA
+xclipoffh clipoffh pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ 0.3 uA more on the high range
+xclipoffs clipd    rangeb   clipoffh VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xclipp    clipd    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ takes the excess only
+xclipcopy clipn    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* The trough side, against VBOT 100 mV below VCMQ. Its tap device is four
+* times wider, so it trips 48 mV further down, near 150 % of the target.
+* A die whose first overshoot reached gm1 compression on the trough side
+* latched the core with OUT at 0.71 V, and the crest side alone missed it.
+xcliplt   clipltl  IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA on both ranges
+xcliplh   cliplh   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA more on the high range
+xcliplr   clipltl  RANGE    cliplh   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xclipltap VDD      tap      clipltl  VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xcliplref clipdl   VBOT     clipltl  VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ a quarter of xclipltap
+xcliploff clipdl   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ half the tail, 0.3 uA
+xcliplofh clipofhl pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ 0.3 uA more on the high range
+xcliplofs clipdl   rangeb   clipofhl VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xclippl   clipdl   clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ takes the excess only
+xclipcopl clipn    clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ adds to the crest side
+xclipn    clipn    clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xclipout  cliphs   clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3 mult=3 $ 12 times the excess on the high range
+xcliphsw  gate     RANGE    cliphs   VSS      sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ into the gate, within a cycle
+xclipoutl cliplo   clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=6    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a third of the excess on the low range
+xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ integrator only
+
+* Held crests read low in compression, so the upward path is muted for
+* about 30 us after the clip last acted. The flag is a mirror of the clip
+* current, because a switch driven from the clip's own diode leaked enough
+* at fast_hot to hold the mute on after the tone had died.
+xflagsrc  clipflag clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ copies the clip current
+xflagcap  clipflag VSS      sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                                      $ 0.5 pF
+xflagsink clipflag pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=6    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA, 30 us from 1 V
+xflagn1   flagb    clipflag VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xflagp1   flagb    clipflag VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xflagn2   clipped  flagb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xflagp2   clipped  flagb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* ---------------------------------------------------------------------------
+* Integrator and park clamp
 * ---------------------------------------------------------------------------
 
-* Half the integral current is switched off on the low range. The detector
-* updates once a period, four times less often there, and the full gain
-* squegged at fast_hot.
-xitail    isum     ptail    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8   $ 36 nA on both ranges
-xitailhi  isum     ptail    itailsw  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8   $ 36 nA more on the high range, 1.4e5 /s in all on 5.4 pF
-xitailsw  itailsw  rangeb   VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ switch
-xrangen   rangeb   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ minimum inverter
-xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1
-xiheld    iheld    held     isum     isum     sky130_fd_pr__pfet_01v8_lvt w=2    l=8    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ gm/ID 21 at balance, 0.76 uS
-xirep     irep     replica  isum     isum     sky130_fd_pr__pfet_01v8_lvt w=2    l=8    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ matches xiheld
-xihdiode  iheld    iheld    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ small gate area for a fast wake-up
-xirdiode  irep     irep     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ matches xihdiode
+xrpa      gate     rpmid    VSS      sky130_fd_pr__res_high_po   w=0.35 l=550                                                           $ 0.55 Mohm, proportional gain on the high range
+xrpb      rpmid    integ    VSS      sky130_fd_pr__res_high_po   w=0.35 l=1850                                                          $ 1.85 Mohm more on the low range
+xrpn      rpmid    RANGE    integ    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ shorts xrpb on the high range
+xrpp      rpmid    rangeb   integ    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=84 l=84                                                                      $ 14 pF, zero at 130 krad/s high and 30 krad/s low
 
-* Sink from the gate, self-cascoded for a DC gain near 1000
-xisink    isinklow irep     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ copies xirdiode
-xisinkcas gate     irep     isinklow VSS      sky130_fd_pr__nfet_01v8     w=1.68 l=0.5  nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 m=1   $ 32 times the W/L, stays saturated
+* The park is one triode finger at 50 nA with its source 100 mV above vcm,
+* so the parked triode sits 100 mV beyond the diode level of its own
+* fingers at every corner. Each clamp conducts only while held or while the
+* upward fast path runs, because 0.2 V below the park a wide one still
+* leaked 10 nA, a quarter of the error amplifier's tail. The running clamp
+* is narrow, since the wide one held the gate 120 mV short of the park at
+* fast_hot against the fast path's 0.2 uA. The hold clamp has 160 units.
+* With 40 it left the integrator 130 mV above the park at slow_cold, and
+* the high-range tone took 64 us to settle from enable.
+xparkcopy pkfeed   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 49 nA
+xparkdiod pkfeed   pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xparksink pkshift  pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 49 nA through both diodes
+xfinger   park     park     VTOP     VTOP     sky130_fd_pr__pfet_01v8_lvt w=4.5  l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58           $ one triode finger in its own well
+xclampref pkshift  pkshift  park     park     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ one unit of xclamp
+xclamp    clamphld pkshift  integ    integ    sky130_fd_pr__pfet_01v8_lvt w=5    l=1    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=32 mult=32 $ 160 units, absorbs the hold pull-up near the park
+xclamprun clamprun pkshift  integ    integ    sky130_fd_pr__pfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 2 units, absorbs the upward fast path near the park
+xclamphld clamphld HOLDI    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ clamp on while held
+xclampup  clamprun faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ and while the fast path raises the gate
 
-* Source into the gate through a pfet mirror
-xicopy    icopylow iheld    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ copies xihdiode
-xicopycas ipmos    iheld    icopylow VSS      sky130_fd_pr__nfet_01v8     w=1.68 l=0.5  nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 m=1   $ holds the copy at the diode's Vds
-xipdiode  ipmos    ipmos    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ 2.3 nA diode
-xisource  isrchigh ipmos    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ copies xipdiode
-xisrccas  gate     ipmos    isrchigh VDD      sky130_fd_pr__pfet_01v8     w=1.68 l=0.5  nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 m=1   $ 32 times the W/L
-
-* ---------------------------------------------------------------------------
-* Proportional path
-* ---------------------------------------------------------------------------
-* The held-side load node reaches the gate through a capacitor, so this
-* path adds no charge to the gate and leaves the integral path alone to
-* set the DC operating point. The preset step couples through xprop and
-* pulls pheld down during hold. Low loads and the hold switch to prep
-* bring it back before release. With 2.8 Mohm loads it was still 0.25 V
-* low at release and kicked the gate 50 mV up.
-
-xptail    psum     pmirror  VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=12 mult=12  $ 750 nA
-xpheld    pheld    held     psum     psum     sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ gm/ID 14 at 375 nA, 5.2 uS
-xprep     prep     replica  psum     psum     sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ matches xpheld
-xpheldres pheld    VSS      VSS      sky130_fd_pr__res_high_po   w=0.35 l=700                                             $ 0.7 Mohm, gain 3.7
-xprepres  prep     VSS      VSS      sky130_fd_pr__res_high_po   w=0.35 l=700                                             $ matches xpheldres
-xpheldcap pheld    VSS      sky130_fd_pr__cap_mim_m3_1  w=21 l=21                                                        $ 0.9 pF, pole near 1.5 us with xprop
-xprepcap  prep     VSS      sky130_fd_pr__cap_mim_m3_1  w=21 l=21                                                        $ matches xpheldcap
-xprop     pheld    gate     sky130_fd_pr__cap_mim_m3_1  w=31 l=31                                                        $ 1.9 pF, proportional gain 1.3 into 5.4 pF
-xpshort   pheld    HOLDI    prep     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ loads together while held
+xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ about 10 uA while held
 
 * ---------------------------------------------------------------------------
 * Triode and gate network
 * ---------------------------------------------------------------------------
-* The gate has no resistive path to a fixed node. A resistor there would
-* leak part of the drain-source swing and leave 1.7 % HD2 on the low
-* range, so the integral path drives the gate as a current and the
-* capacitors alone set its swing. The drain capacitor carries about 40 %
-* of the gate capacitance, the split that gave the lowest HD2 with xprop.
+* The gate follows 0.55 of the drain-source swing, which cancels the
+* triode's HD2 with its well on vcm. The integrator returns to the R1b tap
+* that carries the same share, so the series resistor adds no phase to the
+* gate's swing. The capacitors keep the gate's parasitics to VSS from
+* pulling that share and stay small, because with the series resistor they
+* set a pole of the loop. At 1 pF in all it lies 2.4 us out on the low
+* range, under one period of the tone.
 
-xgatedrn  X        gate     sky130_fd_pr__cap_mim_m3_1  w=37 l=30                                                        $ 2.25 pF
-xgatesrc  VCM      gate     sky130_fd_pr__cap_mim_m3_1  w=20 l=30                                                        $ 1.2 pF
-xtriode   X        gate     VCM      VCM      sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 m=4 mult=4   $ 20 uS added at Z1 with the gate at VSS
-
-* ---------------------------------------------------------------------------
-* Preset servo
-* ---------------------------------------------------------------------------
-* One finger of the triode carries 1 uA beside an R1-type resistor with the
-* same current, and the servo sets its gate so both drop the same
-* voltage. The preset then tracks the triode threshold and mobility and
-* the resistor corner. The reference is 32 kohm rather than the 41 kohm
-* that matches gm1 R1 alone, because the core's buffers and gm1 need more
-* loss than that. The preset still lands from the settled gate at
-* slow_cold to 110 mV above it at fast_hot, so the tone grows at every
-* corner and the loop pulls the gate down once it reaches the target.
-
-xsdsink   sdrain   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=4 mult=4   $ 1 uA
-xsrsink   sref     IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=4 mult=4   $ matches xsdsink
-xsfinger  sdrain   preset   VCM      VCM      sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 m=1   $ one triode finger, 32 mV drop
-xsrefhi   VCM      srefmid  VSS      sky130_fd_pr__res_high_po   w=0.69 l=58                                              $ 27 kohm, 85 % of 32 kohm like R1
-xsrefgen  srefmid  sref     sky130_fd_pr__res_generic_po     w=0.33 l=28.4                                                $ 4.8 kohm
-
-xstail    stail    IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ 250 nA
-xsdin     sout     sdrain   stail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=1   $ gate near 0.97 V leaves the tail 0.45 V
-xsrin     smirror  sref     stail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=1   $ matches xsdin
-xsmdiode  smirror  smirror  VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ 125 nA
-xsmirror  sout     smirror  VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ matches xsmdiode
-xsource   preset   sout     VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 m=2 mult=2   $ sources tens of uA while the gate is preset
-xssink    preset   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=4 mult=4   $ 1 uA
-xsmiller  preset   sout     sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                        $ 0.2 pF Miller
-xsload    preset   VSS      sky130_fd_pr__cap_mim_m3_1  w=20 l=20                                                        $ 0.8 pF
-
-* The extra sink acts only while held, when the servo drives the 4 pF gate
-* network. The weak pfet parks the preset at VCMQ while the bias is off, so
-* the servo always starts by pulling down, its fast direction.
-xsholdsw  preset   HOLDI    sholdlow VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=1   $ switch
-xsholdsnk sholdlow IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 m=16 mult=16  $ 4 uA
-xspark    preset   VSS      VCMQ     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=8    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ under 0.3 uA, the servo supplies it
-
-* ---------------------------------------------------------------------------
-* Hold switches
-* ---------------------------------------------------------------------------
-
-xtapn     tap      HOLDI    VCMQ     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ coupling capacitor to VCMQ
-xtapp     tap      HOLDB    VCMQ     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
-xheldn    held     HOLDI    precharge VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ hold capacitor to the target level
-xheldp    held     HOLDB    precharge VDD     sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
-xrepn     replica  HOLDI    precharge VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ replica to the same level
-xrepp     replica  HOLDB    precharge VDD     sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
-xgaten    gate     HOLDI    preset   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1   $ triode gate to the preset
-xgatep    gate     HOLDB    preset   VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
+xgatedrn  X        gate     sky130_fd_pr__cap_mim_m3_1  w=8.8  l=30                                                                    $ 0.55 pF, 0.55 of the pair
+xgatesrc  VCM      gate     sky130_fd_pr__cap_mim_m3_1  w=7.2  l=30                                                                    $ 0.45 pF
+xtriode   X        gate     VCM      VCM      sky130_fd_pr__pfet_01v8_lvt w=4.5  l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  m=4 mult=4  $ 30 uS added at Z1 with the gate at VSS
 
 * Estimated wire loads
-cwire_tap    tap     VSS 10f
-cwire_held   held    VSS 10f
-cwire_gate   gate    VSS 10f
-cwire_preset preset  VSS 10f
-cwire_pheld  pheld   VSS 5f
+cwire_tap    tap      VSS 10f
+cwire_track  track_c  VSS 5f
+cwire_rtrack rtrack   VSS 5f
+cwire_held   held     VSS 10f
+cwire_rheld  rheld    VSS 10f
+cwire_gate   gate     VSS 10f
+cwire_integ  integ    VSS 10f
+cwire_cout   cout     VSS 5f
 
 .ends finosc_agc

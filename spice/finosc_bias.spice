@@ -83,8 +83,10 @@ xholdbn      HOLDB  HOLDI  VSS     VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 
 * ---------------------------------------------------------------------------
 * VREF divider
 * ---------------------------------------------------------------------------
-* 24 equal res_high_po units, 20 kohm each, 2.5 uA from VREF. It stays on
-* while EN is low. Taps at 18, 20, 21 and 22 units from VSS.
+* 24 res_high_po units, 20 kohm each, 2.5 uA from VREF. It stays on while
+* EN is low. Taps at 18, 20, 21 and 21.86 units from VSS. VTOP sits 93 mV
+* above VCMQ, because the crest detector reads 7 % low at 1 MHz and 2 %
+* low at 250 kHz, and this target centres both ranges near 100 mV.
 
 xdiv1        tap1   VSS    VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
 xdiv2        tap2   tap1   VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
@@ -107,8 +109,8 @@ xdiv18       VBOT   tap17  VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.
 xdiv19       tap19  VBOT   VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
 xdiv20       VCMQ   tap19  VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
 xdiv21       VKICK  VCMQ   VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
-xdiv22       VTOP   VKICK  VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
-xdiv23       tap23  VTOP   VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
+xdiv22       VTOP   VKICK  VSS         sky130_fd_pr__res_high_po    w=0.69 l=35.5   $ 0.86 unit, amplitude target
+xdiv23       tap23  VTOP   VSS         sky130_fd_pr__res_high_po    w=0.69 l=47.1   $ 1.14 unit
 xdiv24       VREF   tap23  VSS         sky130_fd_pr__res_high_po    w=0.69 l=41.3
 
 * Tap filters. The taps are 37 to 90 kohm sources, and these capacitors hold
