@@ -188,6 +188,9 @@ xfuout    integ    fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1   
 * died for about 100 us. The low range keeps the 150 % threshold, because
 * at 120 % its drain ran on after the first overshoot and the tone fell to a
 * fifth of the target before it recovered.
+* The crest side's diode and its copies are 8/1. A 2/2 diode needed 1.06 V
+* at slow_cold and left xcliptap 30 mV, so that side passed a seventh of
+* its excess and the low-range tone sat in compression for 250 us.
 xcliptop  VREF     vclip    VSS      sky130_fd_pr__res_high_po   w=0.35 l=1000                                                          $ 1 Mohm
 xclipbot  vclip    VTOP     VSS      sky130_fd_pr__res_high_po   w=0.35 l=1000                                                          $ 1 Mohm, vclip midway to VREF
 xcliplow  vclip    cliplwr  VSS      sky130_fd_pr__res_high_po   w=0.35 l=500                                                           $ 0.5 Mohm, vclip a quarter of the way on the high range
@@ -200,17 +203,19 @@ xclipref  VDD      vclip    cliptail VSS      sky130_fd_pr__nfet_01v8_lvt w=2   
 xclipoff  clipd    pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ half the tail, 0.3 uA
 xclipoffh clipoffh pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ 0.3 uA more on the high range
 xclipoffs clipd    rangeb   clipoffh VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
-xclipp    clipd    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ takes the excess only
-xclipcopy clipn    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclipp    clipd    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58           $ takes the excess only
+xclipcopy clipn    clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* The trough side, against VBOT 100 mV below VCMQ. Its tap device is four
-* times wider, so it trips 48 mV further down, near 150 % of the target.
-* A die whose first overshoot reached gm1 compression on the trough side
-* latched the core with OUT at 0.71 V, and the crest side alone missed it.
+* The trough side, OUT against VBOT 100 mV below VCMQ. Its input device is
+* four times wider, so it trips 48 mV further down, near 150 % of the
+* target. A first overshoot into gm1 compression on the trough side can
+* latch the core with OUT near 0.68 V and no tone. This side reads OUT
+* directly, because the tap settles back to VCMQ within its 11 us corner,
+* and a tap-fed clip let go of a latched core after two periods.
 xcliplt   clipltl  IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA on both ranges
 xcliplh   cliplh   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=1.2  l=16   nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 uA more on the high range
 xcliplr   clipltl  RANGE    cliplh   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
-xclipltap VDD      tap      clipltl  VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xclipltap VDD      OUT      clipltl  VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xcliplref clipdl   VBOT     clipltl  VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ a quarter of xclipltap
 xcliploff clipdl   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ half the tail, 0.3 uA
 xcliplofh clipofhl pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=1.7  l=1    nf=1 ad=0.493 as=0.493 pd=3.98  ps=3.98           $ 0.3 uA more on the high range
@@ -227,7 +232,7 @@ xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1   
 * about 30 us after the clip last acted. The flag is a mirror of the clip
 * current, because a switch driven from the clip's own diode leaked enough
 * at fast_hot to hold the mute on after the tone had died.
-xflagsrc  clipflag clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ copies the clip current
+xflagsrc  clipflag clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58           $ copies the clip current
 xflagcap  clipflag VSS      sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                                      $ 0.5 pF
 xflagsink clipflag pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=6    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA, 30 us from 1 V
 xflagn1   flagb    clipflag VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -25,10 +25,11 @@ xdiba2 VDD VSS w1 vcm z2 OUTQ vcmq ibbuf2
 xdac   VDD VSS ibdac RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 +      t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 finosc_dac
 
-* C1 and C2 are 4.55 pF rather than 5 pF. With 5 pF the tone sat 7.5 % low
-* at tt, and at slow_cold even code 127 stayed below 1 MHz.
-xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, 20 times the Z-node parasitics
-xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7      $ 4.55 pF, matches C1
+* C1 and C2 are 4.40 pF. They centre the trim range between code 0 at
+* fast_hot and code 127 at slow_cold with the drawn gm1, gm2 and buffers,
+* which lower the tone by about 2 % against their schematics.
+xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=46.9 l=46.9      $ 4.40 pF, 20 times the Z-node parasitics
+xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=46.9 l=46.9      $ 4.40 pF, matches C1
 
 * R1 = R1a + R1b, 18.6 kohm for gm1 R1 near 1.17, 85 % res_high_po by value
 * in each part. R1b is 0.42 R1, so the triode spans 30 uS at Z1 at every corner.

@@ -14,7 +14,7 @@ from sweeps import crossings, runs
 CONFIG  = "sweeps/mismatch.toml"
 OUT     = pathlib.Path("build/sweeps/mismatch")
 RECORD  = pathlib.Path("doc/mismatch.rst")
-C1      = 4.55e-12
+C1      = 4.40e-12
 RUNS    = [("tt", 30, ["osc", "range"]),
            ("slow_cold", 10, ["osc", "range", "dac"]),
            ("fast_hot", 10, ["osc", "range", "dac"])]
