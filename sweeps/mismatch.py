@@ -86,8 +86,9 @@ def write(results, made_at):
             "1 Runs",
             "======",
             "",
-            f"The runs below are fixed-seed mismatch samples on the schematics of commit",
-            f"{made_at}, at the nominal code, with the benches named in each section.",
+            f"The runs below are fixed-seed mismatch samples on commit {made_at},",
+            "with the drawn gm1, gm2 and core buffer extracted and the other blocks as",
+            "schematics, at the nominal code, with the benches named in each section.",
             "Growth is the net conductance at Z1 just after release, taken from the",
             "e-folding rate of the high-range envelope as 2 C1 times that rate.",
             ""]
