@@ -68,7 +68,7 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	PYTHONPATH=. $(PYTHON) doc/plots/make_plots.py
 	$$PYTHON_EXE layout/plot_layout.py
 
 # Long runs outside CI, each records its table in doc/

@@ -9,8 +9,13 @@ The plan of finosc was reviewed before design by working concrete cases
 through it at the worst corner, with real loads. A second reading of the plan
 and the specification added four cases, R1 to R4. Each finding is kept below
 with its failing case, its severity, the fix in the design and the bench that
-covers it. Every result is the worst corner of the sign-off run on the
-schematics of commit ed79945, unless it says otherwise.
+covers it. The results of section 2 are the worst corner of the sign-off run
+on the schematics of commit ed79945, unless they say otherwise.
+
+The first cut was then simulated under mismatch and at crossings of the
+specification's ranges, and the amplitude loop was revised. The findings of
+that review, DR9 to DR14 on the plan and R5 to R15 on the first cut, are in
+section 3. Their results come from the sign-off run of commit 567644c, with the drawn gm1, gm2 and core buffers extracted.
 
 2 Findings
 ==========
@@ -151,17 +156,239 @@ The second table lists the cases of the second reading.
      - codes 123 and 3 at slow_cold and fast_hot; the mismatch run of the
        end codes is not made yet
 
-3 Departures from the plan
+3 Review of the amplitude-loop revision
+======================================
+
+The first table lists the findings on the plan's amplitude loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - DR9
+     - The first cut's preset put the triode gate near its typical
+       settled value, but the settled gate spreads by about 66 mV (1
+       sigma) and the preset by 33 mV, so the tone died or squegged in 4
+       of 20 mismatch samples at tt.
+     - blocker
+     - The gate is parked 100 mV beyond the diode level of one triode
+       finger at 50 nA while held, so every die starts from the full
+       excess conductance.
+     - amplitude_mismatch, amplitude_low_mismatch, range_ratio_mismatch
+       (10 samples at tt), make mismatch
+     - high range met in 10 of 10 samples (98.1 to 107.8 mV); low range
+       open, 2 of 10 samples give no tone
+   * - DR10
+     - From the park the first crests overshoot to gm1's compression,
+       and a drooping peak detector holds the gate down while the tone
+       dies, so the loop squegs.
+     - blocker
+     - A crest detector whose held level is fresh every period, a
+       proportional-plus-integral error amplifier, a clamp between park
+       and floor, and continuous-time clip paths that limit the first
+       overshoot.
+     - agcstep (agc_overshoot, agc_settle, both ranges, codes 0 and 127,
+       every corner), osc and range from enable
+     - met at tt and fast_hot (overshoot 28.2 % at most, settling 85.1
+       us at most); open at slow_cold, where the envelope does not
+       settle
+   * - DR11
+     - A finger parked at its diode level still conducts about 1.6 uS at
+       Z1 at -40 C.
+     - serious
+     - The park sits 100 mV beyond the diode level of its own fingers.
+     - osc and range start-up at every corner, growth at release in make
+       mismatch
+     - start-up met on the high range at every corner (41.1 us at most);
+       low range open at slow_cold
+   * - DR12
+     - The triode's span at its floor, 17.7 to 22.0 uS, is short of the
+       +3 sigma die's settled need with margin.
+     - serious
+     - R1b raised from 0.3 R1 to 0.42 R1 with the triode at four fingers
+       of 4.5 by 0.35 um.
+     - agc_span (agc.g_max_us, 30 uS), triode_place and triode_place_low
+     - met: span 31.6 to 39.5 uS, gate place 0.256 to 0.379 on the high
+       range
+   * - DR13
+     - A source follower that conducts only near the crest reads low by
+       a deficit that is not PTAT, 44 to 58 mV over temperature.
+     - serious
+     - The follower sinks 4 uA and tracks OUT over the whole period, and
+       its replica at the target runs through matched switches and
+       capacitors, so the deficit is a Vgs that the replica cancels. No
+       PTAT part is needed.
+     - amplitude and amplitude_low at every corner
+     - met on the high range (103.8 to 104.5 mV); low range 101.5 and
+       102.0 mV at tt and fast_hot, no value at slow_cold
+   * - DR14
+     - A drooping detector at hundreds of nA needs a 225 pF hold
+       capacitor.
+     - serious
+     - The track capacitor (2 pF) is handed to a transfer capacitor
+       (0.5 pF) once a period, so nothing droops.
+     - the tests of DR10
+     - as DR10
+
+The second table lists the cases found by simulating the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R5
+     - The code recorded at fast_hot squegged on the low range at 85 C,
+       and the trimmed rows were judged at 27 C only.
+     - blocker
+     - The trim bench runs both ranges at the recorded code at 27 C and
+       at the corner's own temperature and judges each trimmed row on
+       the worse.
+     - trim (amplitude_trimmed, thd_low_trimmed and the other trimmed
+       rows), tests/test_trim.py
+     - tt met at code 53; slow_cold and fast_hot open, the low-range run
+       at the recorded code does not settle or is lost
+   * - R6
+     - Under ten samples at tt the tone died in one sample on the high
+       range and squegged or died in three on the low range.
+     - blocker
+     - The park of DR9.
+     - amplitude_mismatch, amplitude_low_mismatch
+     - high range met; low range open, 2 of 10 samples give no tone
+   * - R7
+     - Where the tone survived, the amplitude under mismatch spanned
+       64.8 to 120.7 mV, from a held-minus-replica offset of -27 to +14
+       mV.
+     - serious
+     - Follower and replica at 120 um2 each with 4 uA sinks, matched
+       switches and capacitors, and an error amplifier sized for an
+       offset sigma near 1 mV.
+     - amplitude_mismatch, amplitude_low_mismatch
+     - high range met (98.1 to 107.8 mV); low range open (98.9 to 126.9
+       mV)
+   * - R8
+     - The range ratio under mismatch spanned 0.24128 to 0.25823,
+       because segment 0 alone carries the low range and its mirror and
+       tail were too small to match.
+     - serious
+     - Every segment's pfet mirror goes from 1.2 by 1 um to 1 by 4 um,
+       which takes the spread of the low-range gm over the high-range gm
+       from 4.1 % to 1.19 % (1 sigma, gm2 bench, 10 samples at tt).
+     - range_ratio_mismatch (10 samples at tt)
+     - 0.2475 to 0.2538 in 8 samples; open, 2 samples give no low-range
+       tone
+   * - R9
+     - Every kit device with m=N carried one device's mismatch on all N
+       copies, and the DAC read a largest step of up to 2.93 % under
+       mismatch at slow_cold.
+     - serious
+     - mult=N written beside every m=N, and project rows on the DAC's
+       largest and least step under mismatch.
+     - trim_step_mismatch and trim_step_least_mismatch (dac, 10 samples
+       at slow_cold and fast_hot)
+     - met: largest step 0.653 to 0.766 %, least step 0.241 to 0.311 %
+   * - R10
+     - stab_agc judged only a settled window, while the same run's
+       envelope rang before 60 us.
+     - serious
+     - The agcstep bench steps the target by about 25 % on a settled
+       tone at codes 0 and 127 on both ranges.
+     - agc_overshoot, agc_overshoot_low, agc_settle, agc_settle_low at
+       every corner
+     - as DR10
+   * - R11
+     - gm2's output conductance at Z2 moves the settled gate with range,
+       and rangeswitch changed range before slow_cold had settled.
+     - serious
+     - The park removes the preset's dependence on range, and
+       rangeswitch now changes range from a settled tone.
+     - rangeswitch (switch_down, switch_up, switch_hold_parked)
+     - switch_down and switch_up met (186.0 and 43.8 us at slow_cold);
+       switch_hold_parked open, 20.6 to 138.5 mV
+   * - R12
+     - The headroom bench covered only the gm1 and gm2 tails, while a
+       core buffer tail sat at 158.5 mV at slow_cold.
+     - serious
+     - The headroom bench reads every tail of the IP at codes 0, nominal
+       and 127 and at the trough of a settled tone.
+     - headroom (tail_min_mv)
+     - 203 mV at tt and 221 mV at fast_hot; no value at slow_cold
+   * - R13
+     - At five of six crossings start-up missed 50 us, one gave no low-
+       range tone, and two missed thd_low.
+     - serious
+     - The revised loop, then a make target that runs the block benches,
+       osc and range at the crossings and records its table.
+     - make crossings, recorded in doc/crossings.rst
+     - run on commit 292a8ff and recorded in doc/crossings.rst; open at
+       six of ten crossings, on the low range and on start-up at ff 1.62
+       V 85 C, and listed in signoff/pending
+   * - R14
+     - The stab bench fed the buffers an ideal 2 uA, while the real bias
+       gives 1.58 to 2.56 uA over the crossings.
+     - lesser
+     - The stab bench takes its bias from finosc_bias.
+     - stab
+     - met: 54.4 deg at least, core buffer at fast_hot
+   * - R15
+     - The triode overdrive figure took BSIM's threshold of a device
+       whose source and drain swap. The README showed 5 pF, xbiasr's
+       comment called a PTAT drop a resistor ratio, no test checked the
+       trim's worst pick in both orders, and the bench timing lived in
+       two places.
+     - lesser
+     - A figure of the gate's place between park and floor replaces the
+       overdrive, the comments and diagram are mended,
+       tests/test_trim.py checks the worst pick with unequal values in
+       both orders, and the decks share their timing from one file.
+     - triode_place, triode_place_low, tests/test_trim.py
+     - met: 0.256 to 0.379 on the high range; tests pass
+
+4 Departures from the plan
 ==========================
 
-The amplitude loop departs from the plan in three places. Its triode gate
-capacitors are 2.25 pF to the drain and 1.2 pF to the source, because the
-proportional-path capacitor of 1.9 pF also loads the gate, so the drain still
-sets about half of the gate's swing. It has no separate discharge branch,
-since a bleed of 12 mV/us on the held peak releases an overshoot within about
-one low-range period. Its integral gain is halved while RANGE is low, because
-the detector updates four times less often there and the full gain squegged
-at fast_hot. The trim offset is 115 units rather than 120, and C1 and C2 are
-4.55 pF rather than 5 pF, for the reasons given in R4. The DR1 test asks for
-a span of 30 uS, which R1b at 0.3 R1 cannot give, since even a shorted
-triode adds only 0.43/R1, about 23 uS.
+The amplitude loop meets the plan's aims by another detector. In place of
+two hold capacitors that sample alternate crests and are cleared at the
+trough, one 2 pF track capacitor follows the source follower from trough to
+crest and is handed to a 0.5 pF transfer capacitor from crest to trough,
+with the instants taken from OUTQ against its own mean. The held level is
+fresh every period and never droops, as the plan asks. The follower runs at
+4 uA and tracks OUT over the whole period, so its deficit is its own Vgs,
+which a replica follower at the target copies through matched switches and
+capacitors. The target therefore carries no PTAT part, and VTOP sits 93 mV
+above vcm_q, because the detector reads 7 % low at 1 MHz and 2 % low at
+250 kHz.
+
+Three parts have no place in the plan. Continuous-time clip paths pull the
+gate when OUT's crest or trough passes 150 % of the target (120 % for the
+crest on the high range), because sampled crests misread in gm1
+compression and could not bring the first overshoot down. An upward fast
+path on the high range raises the gate once the tone falls a fifth short.
+Missing-crest timers close both switches when no crest has come for about
+10 us, so a lost crest cannot freeze the held level.
+
+The triode gate takes 0.55 of the drain-source swing through two
+capacitors, and the 14 pF integrator returns to a tap of R1b at the same
+share rather than to a quiet node, so the series resistor neither pulls nor
+shifts that share. R1b is 0.42 of R1, as planned. The
+hold lasts 1.5 us on each side of its edge, 96 cycles of the 32 MHz control
+clock in all, and every bench holds for exactly that time.
+
+C1 and C2 are 4.40 pF rather than 5 pF, to centre the trim range with the
+drawn blocks in the core, and the trim offset is the plan's 120 units again
+since R4's 115 let the largest step pass 0.8 % under mismatch. The drawn DAC
+is judged after extraction in its own configuration, while the whole-circuit
+benches take its schematic. Its extracted netlist holds 1370 wiring
+capacitors, and with it the osc bench at tt took 264 s of CPU against 176 s
+without it, which CI's hour could not carry over every corner and sample.

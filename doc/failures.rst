@@ -39,6 +39,29 @@ block by block. The runs named are the block benches at the corner given.
    to 115 units (second DAC diode 170), which gave 0.774 % and a span of
    1.86 at slow_cold (dac bench, slow_cold). The dac bench now takes its
    reference from finosc_bias.
+6. Under ten mismatch samples at tt the low-range gm over the high-range gm
+   spread by 4.1 % (1 sigma), and the range ratio read 0.2397 to 0.2589
+   where a low-range tone was left to measure (gm2 and range benches,
+   10 samples, tt). Each segment's 1.2 by 1 um pfet_01v8_lvt mirror, the
+   kit's worst-matched device, set most of it. A 1 by 3 um mirror gave
+   1.47 %, and the 1 by 4 um mirror now in every segment gives 1.19 %, with
+   six measurable samples at 0.2473 to 0.2512.
+7. The longer mirror gave up the short one's 2 % gain from channel-length
+   modulation, so gm2 at code 55 fell 2.6 % and the tone at tt moved from
+   1.0105 to 0.9987 MHz. Both end codes keep 3.7 to 5 % of margin, so the
+   offset stayed.
+8. With the offset at 115 units the dac bench at slow_cold read a largest
+   step of 0.780 to 0.841 % over ten samples, from a nominal 0.777 % at
+   code 0 and the second DAC's pfet units at the carries. The offset went
+   to 120 units on both DACs (second DAC diode 175) and those units to
+   4 by 12 um, which gave 0.748 to 0.771 % at slow_cold and 0.653 to 0.666 %
+   at fast_hot (dac bench, 10 samples). An offset above about 122 units
+   would take the span at fast_hot under 1.667.
+9. With the drawn gm1, gm2 and buffers extracted, the tone fell about 2 %
+   against the schematics, and at slow_cold code 127 gave only 0.9842 MHz,
+   so the trim bench found no code there (sign-off run of commit 999e319).
+   At 27 C code 0 at fast_hot gave 0.9476 MHz. C1 and C2 went from 4.55 pF
+   to 4.40 pF, which centres the two end codes on 1 MHz.
 
 3 Buffers
 =========
@@ -148,6 +171,58 @@ block by block. The runs named are the block benches at the corner given.
     1.63 %, but the slower path squegged the low range at code 3 (range
     bench at code 3, fast_hot), so both were taken out. The row stays open.
 
+18. The revised loop's triode gate took 0.633 of the drain-source swing
+    through capacitors to X and vcm, and the low range read thd_low 2.82 %
+    (HD2 2.59 %) at tt (range bench). A sweep of that share gave HD2 of
+    5.59, 3.77, 1.97, 2.60 and 4.60 % at 0.30, 0.40, 0.50, 0.633 and 0.75,
+    and the 14 pF integrator, returned to a quiet node, pulled and shifted
+    the share through the series resistor. The share is now 0.55 and the
+    integrator returns to a tap of R1b at the same share, which gave
+    thd_low 1.33 % (HD2 0.57 %) at tt.
+19. The loop's port for that tap was first named TAP while the detector's
+    coupling node inside was named tap. ngspice does not tell case apart,
+    so both were one net, and the tone ran at 0.666 MHz with 27.9 % THD
+    (osc bench, tt). The port is R1TAP, and no other subcircuit holds two
+    names that differ only in case.
+20. The low range rang with a period near 60 us and squegged at code 0
+    (agcstep bench, tt). The proportional gain was about three times too
+    high for the crest delay and the pole of the series resistor with the
+    gate capacitors, and the full clip excess drove the gate 40 mV past its
+    settled level. The low-range tail went from 5 nA to about 1.7 nA, the
+    gate capacitors were halved and the low-range clip was cut to a third.
+    A 2.5 nA tail rang at +-15 % and was dropped.
+21. The high range overshot a target step by 29.5 to 32.7 % (agcstep, tt),
+    because each transfer moved the held level only half way. The held and
+    replica capacitors went from 1 pF to 0.5 pF, which gave 25 %.
+22. At slow_cold the high range started in 63.8 us (osc bench). The
+    integrator started 130 mV above the park, and the clip tripped only
+    near 1.75 times the target at -40 C. The clip threshold is 120 % on the
+    high range and the hold clamp four times wider, which gave 46.4 us. A
+    120 % clip on the low range as well dipped that tone to a fifth of its
+    target (startup_low 200.7 us), so the threshold switches with RANGE.
+23. At fast_hot the low range's first overshoot latches the core with OUT
+    at 0.677 V, and at slow_cold the low-range tone stays in gm1
+    compression at about 255 mV, because the crest timer goes stale there
+    and the forced switches hand the follower's mean to the error
+    amplifier (range bench, both corners). Both failures predate the
+    changes of items 20 to 22.
+24. At fast_hot the latch held because the trough clip read the coupling
+    tap, which settles back to VCMQ within its 11 us corner, so the clip let
+    go after about two periods and the error amplifier then turned the
+    triode off (agcstep bench, fast_hot, low range, code 0). The trough clip
+    now reads OUT itself, which met every agcstep row at fast_hot on the
+    schematics.
+25. At slow_cold the crest clip's 2 by 2 um pfet diode needed 1.06 V and
+    left its input device 30 mV, so the crest side passed about a seventh of
+    its excess (range bench, slow_cold). The diode, its copy and the flag
+    source are 8 by 1 um, which brought the low-range envelope's fall over
+    the window from 27.6 % to 5.9 %. It still does not settle there. lvt
+    diodes settled it in 143 us, but their leakage at zero Vsg, a few nA
+    against a 1.7 nA tail, pulled fast_hot's amplitude to 75 mV.
+26. Stronger low-range clip drains (two thirds and all of the excess) and a
+    mute of the error amplifier while clipped did not settle slow_cold and
+    lost the tt tone for up to 200 us, so none was kept.
+
 7 Benches
 =========
 
@@ -164,3 +239,28 @@ block by block. The runs named are the block benches at the corner given.
 4. Two sign-off simulations of the same bench started together share one
    run folder, and one emptied the other's. Parallel runs now get an output
    folder each.
+
+8 Drawn blocks
+==============
+
+1. The first drawn core buffer lagged 4.74 degrees at 1 MHz against the
+   3 degree limit, from the capacitance of its long output and compensation
+   tracks (buf bench on the extracted buffer). A tighter track pitch and
+   folded device rows brought it to 2.67 degrees at slow_cold.
+2. The first DAC array broke the kit's spacing rule between neighbouring
+   met2 stubs at the unit pitch. The stubs were narrowed to 0.28 um.
+3. The drawn gm2's describing function came to 0.9424, 0.9470 and 0.9492
+   at slow_cold in three attempts at its wiring against the 0.95 row
+   (gm2 bench on the extracted gm2). The divider's tap carried 43.5 fF to
+   VSS, part of it the upper capacitor's bottom plate, against 36 fF to the
+   input. Both capacitors now have their top plate on the tap and the upper
+   one is 20.4 um square, which gives 0.9515 at slow_cold and 0.9597 at tt.
+4. The whole circuit with the extracted gm1, gm2 and buffer ran 313 s at tt
+   against 110 s on the schematics (osc bench), because Magic lists every
+   finger of a device as its own instance. The extracted netlists are now
+   folded, fingers of one size on the same nets into one line with
+   m=N mult=N, which keeps their capacitance and brought the run back to
+   about the schematic's time.
+5. A first DAC array of 16 rows turned its top row over, and that row's
+   via2 stubs met those of the cascode row (rule via2.1a_b). The array has
+   15 rows of 25 units, so every group stays centred.

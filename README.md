@@ -6,8 +6,8 @@ high range and 250 kHz on its low range, so one die serves short and long
 sensor cables. The core is a two-integrator oscillator of two voltage
 differencing, differential input buffered amplifiers (VD-DIBAs) with grounded
 MIM capacitors. Range and trim act only on gm2, which tunes the tone without
-disturbing the condition of oscillation, and an amplitude loop trims a triode
-beside R1 to hold the output at 100 mV.
+disturbing the condition of oscillation, and an amplitude loop turns on a
+triode beside R1 to hold the output at 100 mV.
 
 ## 1 Block diagram
 
@@ -19,7 +19,7 @@ beside R1 to hold the output at 100 mV.
               | beta multiplier,   |          | squared trim,   |
               | VREF divider, hold |          | 16 segment tails|
               +--+------+-----+----+          +--------+--------+
-             vcm_q   holdi   IB1..IB6                   | T0..T15
+       vcm_q, VTOP  holdi   IB1..IB6                   | T0..T15
                  |              |                       v
    +-------------+--------------+-----------------------+-----------+
    |                                                                 |
@@ -27,10 +27,11 @@ beside R1 to hold the output at 100 mV.
    |   gm1: Z1 - W2 -> Z1                gm2: W1/2 - vcm -> Z2       |
    |   buf: W1 = (Z1 + vcm_q)/2          buf: W2 = (Z2 + vcm_q)/2 ---+--> OUTQ
    |        |                                 |                      |
-   |   Z1 --+-- C1 4.55 pF               Z2 --+-- C2 4.55 pF         |
-   |        +-- R1a --X-- R1b -- vcm <-- finosc_vcmbuf <-- vcm_q     |
-   |                  |                                              |
-   |             finosc_agc (triode X to vcm, peak detector on OUT)  |
+   |   Z1 --+-- C1 4.40 pF               Z2 --+-- C2 4.40 pF         |
+   |        +-- R1a --X-- R1b --tap-- R1b -- vcm <-- finosc_vcmbuf   |
+   |                  |          |                                   |
+   |             finosc_agc: triode X to vcm, gate network on tap,   |
+   |             crest detector on OUT timed from OUTQ               |
    |                                                                 |
    |   finosc_bufo: OUT = (Z1 + vcm_q)/2, outside the loop ----------+--> OUT
    +-----------------------------------------------------------------+
@@ -45,111 +46,187 @@ The core `finosc_core` has the pins listed in the following table.
 | VDD, VSS | supply | 1.62 to 1.98 V | analog supply |
 | VREF | input | 1.200 V, 2.5 uA | reference from the chip's bandgap, sets vcm_q and the amplitude target |
 | EN | input | CMOS | high enables the bias, and the hold releases once the bias has settled |
-| HOLD | input | CMOS | high holds Z2 at the kick level and Z1 at vcm, and presets the amplitude loop |
+| HOLD | input | CMOS | high holds Z2 at the kick level and Z1 at vcm, and parks the amplitude loop |
 | RANGE | input | CMOS | high selects 1 MHz (16 segments), low selects 250 kHz (1 segment) |
 | TRIM[6:0] | input | CMOS | trim code, binary, nominal 55 |
 | OUT | output | vcm_q +- 100 mV | tone, into 10 pF and 100 kohm to VSS |
-| OUTQ | output | vcm_q +- 100 mV high, +- 25 mV low | quadrature tone, unloaded |
+| OUTQ | output | vcm_q +- 100 mV high, +- 25 mV low | quadrature tone, drives the amplitude loop's crest timing |
 
 ## 3 Blocks
 
 Each block is a hand-written SPICE subcircuit in `spice/`, sized from the
 gm/ID tables in `sizing/tables`, which `sizing/gmid_sweep.py` generates from
-the kit's models. The following table lists the blocks with their current at
-the typical corner from their block benches.
+the kit's models. The following table lists the blocks.
 
-| block | function | current (uA) | bench |
-|---|---|---|---|
-| finosc_gm1 | nfet_01v8_lvt pair degenerated between two 28 uA tails, cascoded pfet_01v8_lvt mirror | 59.3 | gm1 |
-| finosc_gm2 | 16 equal segments, each a pair with its own mirror and tail, compensated 2:1 divider | 14.3 | gm2 |
-| finosc_buf | two-stage differential-difference buffer, Miller compensated, two instances | 15.1 each | buf, stab |
-| finosc_bufo | output buffer of the same form for 10 pF and 100 kohm | 50.5 | buf, stab |
-| finosc_dac | two cascaded binary-weighted DACs sharing TRIM, offset 115, 16 segment tails | 8.7 | dac |
-| finosc_bias | beta multiplier at gm/ID 20, start-up, VREF divider, hold timer, seven 2 uA outputs | 18.0 | bias |
-| finosc_vcmbuf | class-AB buffer with DC-coupled translinear output | 22.2 | vcmbuf, stab |
-| finosc_agc | AC-coupled peak detector, replica, PI error amplifier, triode across R1b, preset servo | 5.1, and 2.1 from vcm | agc |
+| block | function | drawn |
+|---|---|---|
+| finosc_gm1 | nfet_01v8_lvt pair degenerated between two 28 uA tails, cascoded pfet_01v8_lvt mirror | yes |
+| finosc_gm2 | 16 equal segments, each a pair with its own 1 by 4 um mirror and tail, compensated 2:1 divider | yes |
+| finosc_buf | two-stage differential-difference buffer, Miller compensated, two instances | yes |
+| finosc_bufo | output buffer of the same form for 10 pF and 100 kohm | no |
+| finosc_dac | two cascaded binary-weighted DACs sharing TRIM, offset 120, 16 segment tails | yes |
+| finosc_bias | beta multiplier at gm/ID 20, start-up, VREF divider, hold timer, seven 2 uA outputs | no |
+| finosc_vcmbuf | class-AB buffer with DC-coupled translinear output | no |
+| finosc_agc | crest detector with replica, PI error amplifier, clip paths, park clamp, triode across R1b | no |
 
-The block currents were read from the block benches at tt with a 2 uA
-reference. Those of finosc_vcmbuf and finosc_agc come from the timing runs of
-commit ed79945, the others from the block benches run while each block was
-designed, on the same circuits. The core file `spice/finosc_core.spice` adds C1
-and C2 (4.55 pF each), R1 (18.6 kohm, 85 % res_high_po by value) and the
-hold switches, and `finosc_diba1` and `finosc_diba2` join each transconductor
-to its buffer.
+The core file `spice/finosc_core.spice` adds C1 and C2 (4.40 pF each), R1
+(18.6 kohm, 85 % res_high_po by value, R1b at 0.42 of it with a tap at 0.55
+of R1b) and the hold switches, and `finosc_diba1` and `finosc_diba2` join
+each transconductor to its buffer.
 
-## 4 Results
+## 4 Amplitude loop
 
-Every figure below comes from one sign-off run, `signoff run
-signoff/finosc.toml` on the schematics of commit ed79945, at the corners tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
-and fast_hot (ff, 1.98 V, 85 C, low), with ten fixed-seed mismatch samples at
-tt where a row asks for them. Each entry gives the worst corner. No block is
-drawn yet, so no figure comes from an extracted layout, and no figure comes
-from a model.
+The loop starts every die from growth and only adds loss. While held, the
+triode gate is parked 100 mV beyond the diode level of one of its own
+fingers at 50 nA, so the parked triode adds almost nothing at Z1 and the
+tone grows on release at every corner. A source follower at 4 uA tracks OUT
+through a 5 pF coupling capacitor. Its track capacitor follows it from
+trough to crest, and from crest to trough the crest is handed to a 0.5 pF
+transfer capacitor at the gate of the error amplifier. The crest instants
+come from OUTQ against its own mean. A replica follower at the target VTOP
+runs through matched switches and capacitors, so the follower's Vgs and the
+switches' charge cancel. The held level is fresh every period and never
+droops.
 
-| figure | limit | result | corner |
-|---|---|---|---|
-| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.010 MHz | tt |
-| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.792 to 1.290 MHz | slow_cold, fast_hot |
-| trimmed error at 27 C | +-1 % | 0.34 % (codes 123, 53 and 3) | fast_hot |
-| trimmed error at -40 C and 85 C | +-5 % | 3.62 % | slow_cold |
-| drift from 27 C, trimmed | +-4 % | 3.12 % | tt |
-| trim span f(127)/f(0) | at least 1.667 | 1.693 | fast_hot |
-| largest trim step | at most 0.8 % | 0.774 % | slow_cold |
-| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2479 | fast_hot |
-| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2483 | fast_hot |
-| amplitude, high range | 90 to 110 mV | 92.8 mV | slow_cold |
-| amplitude, low range | 90 to 110 mV | 103.6 mV | fast_hot |
-| THD, high range | at most 2 % | 1.08 % | fast_hot |
-| THD, low range, nominal code | at most 2 % | 1.91 % | fast_hot |
-| THD, low range, recorded code | at most 2 % | 2.69 %, missed | fast_hot |
-| start-up, high range | at most 50 us | 42.3 us | slow_cold |
-| start-up, low range | at most 200 us | 81.7 us | fast_hot |
-| envelope ripple | at most 2 % | 0.12 % | slow_cold |
-| supply current, high range | at most 300 uA | 202.6 uA | tt |
-| least tail voltage, at rest and at the trough | at least 150 mV | 239 mV | slow_cold |
-| phase margin, output buffer | at least 45 deg | 55.1 deg | fast_hot |
-| phase margin, core buffer | at least 45 deg | 49.3 deg | fast_hot |
-| phase margin, vcm buffer | at least 45 deg | 55.2 deg | slow_cold |
-| bias start-up | at most 10 us | 0.99 us | slow_cold |
-| second and third harmonic on vcm, low range | at most 0.2 mV | 0.125 and 0.071 mV | fast_hot, slow_cold |
-| settling after a range change, high to low | at most 200 us | 36.8 us | slow_cold |
-| settling after a range change, low to high | at most 50 us | 39.4 us | slow_cold |
-| amplitude, range ratio under mismatch | each sample in limits | 1 and 3 of 10 samples lose the tone, missed | tt |
+The error amplifier is a folded pair whose tail sets the gain, 42 nA on the
+high range and about 1.7 nA on the low range. It drives the triode gate
+through a series resistor (0.55 Mohm high, 2.4 Mohm low) into a 14 pF
+integrator, which makes it proportional plus integral. The gate is clamped
+between its park and VSS. Two continuous-time clip paths act within a cycle
+when OUT's crest or trough passes 150 % of the target (120 % for the crest
+on the high range), because sampled crests misread once gm1 compresses.
+Missing-crest timers close both switches if no crest has come for about
+10 us. The gate network takes 0.55 of the triode's drain-source swing, from
+two capacitors and from the R1b tap to which the integrator returns, which
+cancels most of the triode's second harmonic.
 
-The CPU time of each bench at tt, one thread and one run, is given in the
-following table. It was measured with `/usr/bin/time` around `signoff sim
-signoff/finosc.toml BENCH --corner tt --samples 0 -j 1` at commit ed79945.
+## 5 Drawn blocks
+
+gm1, gm2, the core buffer and the DAC are drawn by `layout/finosc_layout.py`,
+one gdstk function a block, which places the kit's devices and wires them in
+rows with metal tracks between. gm1's pair and every gm2 segment's pair are
+common-centroid with dummies, the mirrors are interdigitated and the DAC's
+units form a common-centroid array closed by dummies. CI draws the GDS from
+the script before the sign-off, and each block has a configuration of kind
+analog (`signoff/finosc_gm1.toml` and the others) that runs DRC, LVS,
+extraction and one row on the extracted block. Magic lists every finger of
+a device as its own instance, so `layout/merge_parallel.py` folds the
+extracted netlists into m=N mult=N lines for the whole-circuit benches.
+
+## 6 Results
+
+Every figure below comes from one sign-off run, `make signoff` on commit
+567644c, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low), with
+ten fixed-seed mismatch samples where a row asks for them. The whole-circuit
+benches (osc, range, rangeswitch, agcstep, headroom, pushing, trim) ran with
+the extracted gm1, gm2 and core buffers and the other blocks as schematics.
+The block rows of gm1, gm2 and the core buffer come from their extracted
+netlists, and the DAC rows from its schematic. No figure comes from a model.
+Each entry gives the worst corner, or the corner that failed, as listed in
+the following table.
+
+| figure | limit | result | corner | view |
+|---|---|---|---|---|
+| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.009 MHz | tt | extracted core |
+| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.800 to 1.271 MHz | slow_cold, fast_hot | extracted core |
+| trimmed error at 27 C | +-1 % | 0.019 % at code 53, no value at the extremes | tt, open at slow_cold and fast_hot | extracted core |
+| drift from 27 C, trimmed | +-4 % | 2.95 % | tt | extracted core |
+| trim span f(127)/f(0) | at least 1.667 | 1.687 | fast_hot | DAC schematic |
+| largest trim step | at most 0.8 % | 0.745 %, 0.766 % under mismatch | slow_cold | DAC schematic |
+| least trim step under mismatch | at least 0.1 % | 0.241 % | fast_hot | DAC schematic |
+| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2516 and 0.2532, no value at slow_cold | tt, fast_hot | extracted core |
+| range ratio under mismatch | each sample in limits | 0.2475 to 0.2538 in 8 samples, 2 without a tone | tt | extracted core |
+| amplitude, high range | 90 to 110 mV | 103.8 to 104.5 mV | fast_hot | extracted core |
+| amplitude, high range, under mismatch | each sample in limits | 98.1 to 107.8 mV | tt | extracted core |
+| amplitude, low range | 90 to 110 mV | 101.5 and 102.0 mV, no value at slow_cold | tt, fast_hot | extracted core |
+| amplitude, low range, under mismatch | each sample in limits | 98.9 to 126.9 mV, 2 samples without a tone | tt | extracted core |
+| THD, high range | at most 2 % | 1.68 % | slow_cold | extracted core |
+| THD, low range | at most 2 % | 2.12 %, missed | tt | extracted core |
+| start-up, high range | at most 50 us | 41.1 us | tt | extracted core |
+| start-up, low range | at most 200 us | 155.7 us, no value at slow_cold | tt | extracted core |
+| envelope ripple | at most 2 % | 0.37 % | slow_cold | extracted core |
+| supply current, high range | at most 300 uA | 218.7 uA | tt | extracted core |
+| supply pushing | +-13.9 %/V | 9.15 %/V | tt | extracted core |
+| least tail voltage | at least 150 mV | 203 mV, no value at slow_cold | tt | extracted core |
+| phase margin, output, core and vcm buffers | at least 45 deg | 57.9, 54.4 and 60.4 deg | fast_hot, fast_hot, tt | core buffer extracted |
+| core buffer lag at 1 MHz | at most 3 deg | 2.67 deg | slow_cold | extracted |
+| gm1 HD3 at 224 mV | at most 0.15 % | 0.099 % | fast_hot | extracted |
+| gm2 describing function | at least 0.95 | 0.9505 | slow_cold | extracted |
+| triode span at Z1 | at least 30 uS | 31.6 uS | slow_cold | schematic |
+| settled triode gate place, high range | 0.05 to 0.75 | 0.256 to 0.379 | fast_hot, slow_cold | extracted core |
+| target step overshoot, high and low range | at most 30 % | 28.2 % and 4.1 %, no value at slow_cold | fast_hot, tt | extracted core |
+| target step settling, high and low range | at most 50 and 200 us | 13.5 and 85.1 us, no value at slow_cold | fast_hot, tt | extracted core |
+| second and third harmonic on vcm, low range | at most 0.2 mV | 0.047 and 0.027 mV, no value at slow_cold | fast_hot | extracted core |
+| harmonics on vcm, vcm buffer alone | at most 0.2 mV | 0.080 mV | fast_hot, slow_cold | schematic |
+| settling after a range change, high to low | at most 200 us | 186.0 us | slow_cold | extracted core |
+| settling after a range change, low to high | at most 50 us | 43.8 us | slow_cold | extracted core |
+| OUT off its mean at the end of a range-change hold | at most 10 mV | 20.6 to 138.5 mV, missed | slow_cold | extracted core |
+| bias start-up | at most 10 us | 0.99 us | slow_cold | schematic |
+
+The open items, each with its reason, are listed in `signoff/pending`, which
+CI prints. The low range does not settle at slow_cold, so its rows have no
+value there, and the trim bench fails at both extremes on its low-range run
+at the recorded code. Low-range THD at tt, the low-range amplitude under
+mismatch and the state of OUT after a range-change hold are missed. The
+control logic, the behavioural model and two of the planted faults are not
+built yet.
+
+The drawn blocks each pass their own sign-off (DRC, LVS, extraction and one
+row on the extracted block) in the same run. Their areas are listed in the
+following table.
+
+| block | configuration | row on the extracted block | area (um2) | verdict |
+|---|---|---|---|---|
+| finosc_gm1 | signoff/finosc_gm1.toml | gm1_hd3, and the planted layout fault | 10838 | SIGNOFF PASS |
+| finosc_gm2 | signoff/finosc_gm2.toml | gm2_describing | 15451 | SIGNOFF PASS |
+| finosc_buf | signoff/finosc_buf.toml | core_buffer_lag | 11117 | SIGNOFF PASS |
+| finosc_dac | signoff/finosc_dac.toml | trim_span | 187960 | SIGNOFF PASS |
+
+![gm1](doc/plots/layout_gm1.png)
+
+![gm2](doc/plots/layout_gm2.png)
+
+![core buffer](doc/plots/layout_buf.png)
+
+![DAC](doc/plots/layout_dac.png)
+
+## 7 Run times
+
+The CPU time of each bench at tt, one ngspice thread and one run, is given
+in the following table. It was measured with `/usr/bin/time` around
+`signoff sim signoff/finosc.toml BENCH --corner tt --samples 0` with the
+extracted gm1, gm2 and core buffers, on commit 999e319 for the block benches
+and on commit 567644c for the whole-circuit ones, while a sign-off run and a
+sweep shared the machine, so they read high. The trim figure is from a run
+with every block as schematic, before the loop's last changes.
 
 | bench | runs at tt | CPU (s) |
 |---|---|---|
-| osc | one transient, 120 us | 44 |
-| range | 120 us high and 320 us low | 67 |
-| rangeswitch | 41 us, then 300 us and 340 us with a range change | 111 |
-| headroom | six operating points, 120 us high and 320 us low | 68 |
-| trim | twelve transients of 120 us and one of 320 us | 611 |
-| dac | 128 transfer ramps | 37 |
-| gm2 | describing function at three temperatures | 30 |
-| vcmbuf | harmonics, DC load and recovery | 15 |
-| agc | triode control sweep and preset | 12 |
-| bias, buf, gm1, stab | block transients and AC | 1 to 4 each |
+| osc | one transient, 120 us | 73 |
+| range | 120 us high and 320 us low | 261 |
+| rangeswitch | a settled tone, then 300 us and 340 us with a range change | 386 |
+| agcstep | four target steps, codes 0 and 127 on both ranges | 464 |
+| headroom | operating points at three codes, then a trough on each range | 244 |
+| pushing | the high range at 1.62 and 1.98 V | 217 |
+| trim | twelve transients, up to four at once | 621 |
+| dac | 128 transfer ramps | 47 |
+| agc | triode control sweep and park | 37 |
+| gm2 | describing function at three temperatures | 33 |
+| vcmbuf | harmonics, DC load and recovery | 11 |
+| gm1, buf, stab, bias | block transients and AC | 3 to 7 each |
 
-The longest single transient, the 320 us low-range run, takes under a minute
-and a half, well inside the 3 minutes allowed for one transient.
+The whole sign-off of commit 567644c, five configurations side by side on
+8 cores, took 44 minutes while a sweep used three of the cores.
 
-The open items, each with its reason, are listed in `signoff/pending`, which
-CI prints. The ones that concern the circuit are the amplitude loop's
-tolerance of mismatch, the low-range THD at the code recorded at fast_hot,
-the recovery of vcm and VKICK within a range-change hold, and the span of the
-triode. The control logic, the behavioural model, the layout and the planted
-faults are not built yet.
-
-## 5 Use
+## 8 Use
 
 Two commands do all the set-up on a fresh machine and then run. The first
 runs the main job, the whole oscillator at the typical corner from enable,
 and prints its frequency, amplitude and THD. The second passes the tests,
-which are the measurement code's own cases followed by the whole sign-off.
+which are the measurement code's own cases, the drawing of the GDS and its
+extraction, and then the whole sign-off of every configuration in
+`signoff/`.
 
 ```
 make main
@@ -157,26 +234,29 @@ make test
 ```
 
 `make bench BENCH=range CORNER=slow_cold` runs one bench at one corner while
-designing, `make tables` makes the gm/ID tables again, and `make plots` draws
-the curves in `doc/plots` from the last sign-off run.
+designing, `make layout` draws and extracts the four blocks, `make tables`
+makes the gm/ID tables again, and `make plots` draws the curves in
+`doc/plots` from the last sign-off run. `make crossings` and `make mismatch`
+are the long sweeps outside CI, and each writes its table into `doc/`.
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a sign-off
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the open list in `signoff/pending`.
+together with ngspice, Magic, Netgen, KLayout and the SKY130 kit under
+`$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+open list in `signoff/pending`, and SIGNOFF FAIL means that one is not.
 
-## 6 Start-up and range change
+## 9 Start-up and range change
 
-At enable the bias settles within 1 us and holds the core for a further 3 to
-6 us. While held, Z1 is tied to vcm, Z2 to the kick level 50 mV above vcm_q,
-the triode gate to the preset of the amplitude loop and the hold capacitor to
-the target. On release the high-range tone starts at about a quarter of its
-amplitude and overshoots to about twice it before the loop settles, as the
-curve below shows. OUT also rises to about 1.6 V for a fraction of a
-microsecond while the output buffer wakes. A range change must be held, and
-the bench holds for 1 us around it. That is shorter than the 2 us that vcm
-and VKICK need to recover from the charge that the hold switches share, so a
-longer hold is needed from the control logic.
+At enable the bias settles within 1 us and holds the core for a further
+3 us. While held, Z1 is tied to vcm, Z2 to the kick level 50 mV above vcm_q
+and the triode gate to its park. On release the tone grows from the full
+excess conductance of gm1 over R1 and overshoots, and the clip paths and the
+error amplifier bring it to the target, as the curve below shows. A range
+change must be held. The benches hold for 1.5 us on each side of it, 96
+cycles of the 32 MHz control clock in all, which is the hold that
+finosc_ctrl will give. The hold switches kick vcm and the kick level by
+charge sharing, and OUT is still 20.6 to 138.5 mV from its settled mean at the end of
+that hold, against the 10 mV of the switch_hold_parked row.
 
 ![High range from enable at tt](doc/plots/startup_high.png)
 
@@ -184,5 +264,17 @@ longer hold is needed from the control logic.
 
 ![Trim law at three corners](doc/plots/trim_law.png)
 
-The plots are generated by `doc/plots/make_plots.py` from the sign-off run of
-commit ed79945.
+The plots are generated by `doc/plots/make_plots.py` from the sign-off run
+of commit 567644c.
+
+## 10 Supply pushing
+
+The tone moves 9.15 %/V of supply at tt between 1.62 and 1.98 V (pushing
+bench, sign-off run of commit 567644c). It comes from the bias. The bias
+bench at tt on commit 999e319 gives 1.935 uA at 1.62 V and 2.069 uA at 1.98
+V from each output, 19 %/V, because the drain-source voltage of each pfet
+output mirror follows VDD. gm2's segments run in weak inversion, so gm2
+follows its tail current and the tone follows the square root of gm2, which
+accounts for about 9.5 %/V, close to all of it. A code trimmed at one supply
+therefore stays within the +-5 % band over the whole supply range, but
+cascoded bias outputs would be needed for a tighter one.
