@@ -183,7 +183,7 @@ The first table lists the findings on the plan's amplitude loop.
      - amplitude_mismatch, amplitude_low_mismatch, range_ratio_mismatch
        (10 samples at tt), make mismatch
      - high range met in 10 of 10 samples (98.1 to 107.8 mV); low range
-       open, 2 of 10 samples give no tone
+       open, 2 of 10 samples give no tone; make mismatch not run
    * - DR10
      - From the park the first crests overshoot to gm1's compression,
        and a drooping peak detector holds the gate down while the tone
@@ -206,7 +206,8 @@ The first table lists the findings on the plan's amplitude loop.
      - osc and range start-up at every corner, growth at release in make
        mismatch
      - start-up met on the high range at every corner (41.1 us at most);
-       low range open at slow_cold
+       low range open at slow_cold; make mismatch
+       not run
    * - DR12
      - The triode's span at its floor, 17.7 to 22.0 uS, is short of the
        +3 sigma die's settled need with margin.
@@ -271,9 +272,10 @@ The second table lists the cases found by simulating the first cut.
        64.8 to 120.7 mV, from a held-minus-replica offset of -27 to +14
        mV.
      - serious
-     - Follower and replica at 120 um2 each with 4 uA sinks, matched
-       switches and capacitors, and an error amplifier sized for an
-       offset sigma near 1 mV.
+     - Follower and replica at 120 um2 each (0.7 mV sigma between them
+       by the kit's coefficients) with 4 uA sinks and matched switches
+       and capacitors. The error amplifier's share of the offset has not
+       been worked out.
      - amplitude_mismatch, amplitude_low_mismatch
      - high range met (98.1 to 107.8 mV); low range open (98.9 to 126.9
        mV)

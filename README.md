@@ -217,7 +217,10 @@ with every block as schematic, before the loop's last changes.
 | gm1, buf, stab, bias | block transients and AC | 3 to 7 each |
 
 The whole sign-off of commit 567644c, five configurations side by side on
-8 cores, took 44 minutes while a sweep used three of the cores.
+8 cores, took 44 minutes while a sweep used three of the cores. CI on a
+clean clone of commit 0bf8361, with an empty HOME and the machine otherwise
+idle, took 32 minutes and ended with SIGNOFF OPEN for finosc and SIGNOFF
+PASS for the four drawn blocks.
 
 ## 8 Use
 
