@@ -4,10 +4,10 @@
 * ---------------------------------------------------------------------------
 .param code = 0
 .param rng  = 1
-.param ten  = 1u
 .param hold = 0
 .param tsw  = 1
 .param awake = 0
+.include benches/timing.sp
 .include benches/harness.sp
 
 .control
@@ -66,12 +66,12 @@ alterparam hold = 0
 alterparam code = 127
 alterparam rng = 1
 reset
-tran 5n 120u 0 5n
+tran 5n $&high_stop 0 5n
 wrdata tone_range1.dat v(out) $tails
 
 alterparam rng = 0
 reset
-tran 20n 320u 0 20n
+tran 20n $&low_stop 0 20n
 wrdata tone_range0.dat v(out) $tails
 .endc
 

@@ -353,9 +353,10 @@ The second table lists the cases found by simulating the first cut.
      - A figure of the gate's place between park and floor replaces the
        overdrive, the comments and diagram are mended,
        tests/test_trim.py checks the worst pick with unequal values in
-       both orders, and the decks share their timing from one file,
-       except agcstep, whose post script still repeats its step times.
-     - triode_place, triode_place_low, tests/test_trim.py
+       both orders, and every whole-circuit deck and post script takes
+       its times from benches/timing.sp.
+     - triode_place, triode_place_low, tests/test_trim.py,
+       tests/test_report.py
      - met: 0.256 to 0.379 on the high range; tests pass
 
 4 Departures from the plan

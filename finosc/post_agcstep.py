@@ -10,11 +10,11 @@ from finosc import report, tone, wavefile
 # ---------------------------------------------------------------------------
 # Bench timing
 # ---------------------------------------------------------------------------
-# These numbers must match agcstep.sp.
 
-RUNS = {
-    "high": {"step": 90e-6,  "stop": 140e-6, "before": 10e-6, "after": 10e-6},
-    "low":  {"step": 380e-6, "stop": 530e-6, "before": 40e-6, "after": 40e-6},
+TIMES = report.timing()
+RUNS  = {
+    "high": {"step": TIMES["step_high"], "stop": TIMES["step_high_stop"], "before": 10e-6, "after": 10e-6},
+    "low":  {"step": TIMES["step_low"],  "stop": TIMES["step_low_stop"],  "before": 40e-6, "after": 40e-6},
 }
 CODES       = (0, 127)
 SETTLE_BAND = 0.10

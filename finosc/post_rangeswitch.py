@@ -5,8 +5,9 @@ import numpy
 
 from finosc import report, tone, wavefile
 
-DOWN_STOP = 300e-6
-UP_STOP   = 340e-6
+TIMES     = report.timing()
+DOWN_STOP = TIMES["down_stop"]
+UP_STOP   = TIMES["up_stop"]
 SETTLED   = 50e-6
 
 
