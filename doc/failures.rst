@@ -91,6 +91,15 @@ block by block. The runs named are the block benches at the corner given.
 2. An nfet_01v8 start-up injector with a 0.7 V threshold took 15 us at
    slow_cold. An lvt injector that pulls the pfet gates down, with a stronger
    pull-up, takes 1 us.
+3. At the end of a low-to-high range hold OUT sat 24.8 mV from its settled
+   mean (rangeswitch bench, tt). Scratch runs showed that RANGE's flip
+   pulls VKICK and VCMQ, 1 pF taps of the VREF divider, about 40 mV down
+   through the Z2 hold switch, and that they settle 7 mV below their
+   low-range level, because gm2's high-range output current flows into the
+   kick tap while Z1 sits 8 mV under vcm in its own switch. A 4 us hold
+   still left OUT 10 mV off, and 5 pF tap filters only slowed the
+   recovery. Neither was kept. The fix needs a kick level that does not
+   load the divider, which is not built yet.
 
 5 vcm buffer
 ============
