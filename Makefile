@@ -8,7 +8,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 BENCH   ?= osc
 CORNER  ?= tt
 
-.PHONY: setup main test pytest layout signoff bench tables cases plots crossings mismatch lock clean
+.PHONY: setup main test pytest layout signoff bench tables cases plots crossings mismatch triodeshare lock clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -77,6 +77,10 @@ crossings:
 
 mismatch:
 	$(PYTHON) -m sweeps.mismatch
+
+# The triode's share of the low range's harmonics, printed as a table
+triodeshare:
+	signoff sim sweeps/triodeshare.toml triodeshare --corner $(CORNER) --samples 0
 
 lock:
 	signoff lock

@@ -2,6 +2,7 @@
 * ---------------------------------------------------------------------------
 * agc.sp                 amplitude loop triode across R1b
 * ---------------------------------------------------------------------------
+.include spice/finosc_r1.spice
 
 * ---------------------------------------------------------------------------
 * Supply, bias and references
@@ -27,20 +28,10 @@ voutq  outq   0 1.0
 * current that R1 alone draws, so the difference is the added conductance.
 
 vz     z1     0 1.01
-xr1ah  z1     r1am 0 sky130_fd_pr__res_high_po    w=0.69 l=18.3
-xr1ag  r1am   x      sky130_fd_pr__res_generic_po w=0.33 l=9.07
-xr1bh  x      r1bm 0 sky130_fd_pr__res_high_po    w=0.69 l=5.30
-xr1bg  r1bm   r1tap  sky130_fd_pr__res_generic_po w=0.33 l=2.95
-xr1ch  r1tap  r1cm 0 sky130_fd_pr__res_high_po    w=0.69 l=6.72
-xr1cg  r1cm   vcm    sky130_fd_pr__res_generic_po w=0.33 l=3.61
+xr1    z1     x      r1tap  vcm 0 finosc_r1
 
 vzc    z1c    0 1.01
-xr1ahc z1c    r1amc 0 sky130_fd_pr__res_high_po    w=0.69 l=18.3
-xr1agc r1amc  xc      sky130_fd_pr__res_generic_po w=0.33 l=9.07
-xr1bhc xc     r1bmc 0 sky130_fd_pr__res_high_po    w=0.69 l=5.30
-xr1bgc r1bmc  r1tapc  sky130_fd_pr__res_generic_po w=0.33 l=2.95
-xr1chc r1tapc r1cmc 0 sky130_fd_pr__res_high_po    w=0.69 l=6.72
-xr1cgc r1cmc  vcm     sky130_fd_pr__res_generic_po w=0.33 l=3.61
+xr1c   z1c    xc     r1tapc vcm 0 finosc_r1
 
 vhold0 hold0  0 0
 vholdv holdv  0 {vdd}

@@ -2,6 +2,7 @@
 * ---------------------------------------------------------------------------
 * gm1.sp                 gm1 with Z held at the common mode
 * ---------------------------------------------------------------------------
+.include spice/finosc_r1.spice
 
 * ---------------------------------------------------------------------------
 * Supply, bias and drive
@@ -24,12 +25,7 @@ xdut   vdd 0 inp inn z ibn finosc_gm1
 * R1 as the core builds it, 10 mV across it at the common mode
 vr1top r1top  0 1.01
 vr1bot r1bot  0 1.0
-xr1ah  r1top  r1am  0 sky130_fd_pr__res_high_po    w=0.69 l=18.3
-xr1ag  r1am   r1x     sky130_fd_pr__res_generic_po w=0.33 l=9.07
-xr1bh  r1x    r1bm  0 sky130_fd_pr__res_high_po    w=0.69 l=5.30
-xr1bg  r1bm   r1tap   sky130_fd_pr__res_generic_po w=0.33 l=2.95
-xr1ch  r1tap  r1cm  0 sky130_fd_pr__res_high_po    w=0.69 l=6.72
-xr1cg  r1cm   r1bot   sky130_fd_pr__res_generic_po w=0.33 l=3.61
+xr1    r1top  r1x   r1tap r1bot 0 finosc_r1
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
 * harness.sp             finosc_core with driven pins and pin load
 * ---------------------------------------------------------------------------
+.include spice/finosc_r1.spice
 .include spice/finosc_diba1.spice
 .include spice/finosc_diba2.spice
 .include spice/finosc_core.spice

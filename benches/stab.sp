@@ -2,6 +2,7 @@
 * ---------------------------------------------------------------------------
 * stab.sp                return ratio from the closed-loop response
 * ---------------------------------------------------------------------------
+.include spice/finosc_r1.spice
 * Every buffer closes its own feedback inside the cell, where no source can be
 * inserted, so the loop is not broken. For a unity-gain follower H = T/(1 + T)
 * gives T = H/(1 - H). The core and output buffers are differential-difference
@@ -70,13 +71,8 @@ rpin      out     0 100k
 vqvcm     qvcm    0 dc 1.0 ac 1
 xvcm      vdd 0 qvcm vcm ibnvcm finosc_vcmbuf
 
-xr1ah     z1      r1am 0 sky130_fd_pr__res_high_po    w=0.69 l=18.3
-xr1ag     r1am    x       sky130_fd_pr__res_generic_po w=0.33 l=9.07
-xr1bh     x       r1bm 0 sky130_fd_pr__res_high_po    w=0.69 l=5.30
-xr1bg     r1bm    r1tap   sky130_fd_pr__res_generic_po w=0.33 l=2.95
-xr1ch     r1tap   r1cm 0 sky130_fd_pr__res_high_po    w=0.69 l=6.72
-xr1cg     r1cm    vcm     sky130_fd_pr__res_generic_po w=0.33 l=3.61
-xc1       z1      0       sky130_fd_pr__cap_mim_m3_1   w=50 l=50
+xr1       z1      x       r1tap   vcm 0 finosc_r1
+xc1       z1      0       sky130_fd_pr__cap_mim_m3_1   w=46.9 l=46.9
 vz1       z1src   0 1.0
 rz1       z1src   z1 1meg
 xcvcm     vcm     0       sky130_fd_pr__cap_mim_m3_1   w=38.5 l=38.5

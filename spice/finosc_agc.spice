@@ -12,6 +12,8 @@ xeafeed   pea      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.7 
 xea       pea      pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ diode for the small pfet copies
 xfafeedhi fahigh   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=3.9  l=16   nf=1 ad=1.131 as=1.131 pd=8.58  ps=8.58           $ 1.9 uA, high range only
 xfarange  pfa      RANGE    fahigh   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xfafeedlo falow    IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=16   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 0.2 uA, low range only
+xfalrange pfa      rangeb   falow    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
 xfa       pfa      pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ fast-path diode
 
 xrangen   rangeb   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ minimum inverter
@@ -149,9 +151,22 @@ xearep    earep    rheld    eatail   eatail   sky130_fd_pr__pfet_01v8_lvt w=20  
 xeahdiode eaheld   eaheld   VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ 40 um2 mirrors, 0.5 mV at the input each
 xeahcopy  eapdiode eaheld   VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xeapdiode eapdiode eapdiode VDD      VDD      sky130_fd_pr__pfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xeapout   gate     eapdiode VDD      VDD      sky130_fd_pr__pfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ sources the held side
+xeapout   eapout   eapdiode VDD      VDD      sky130_fd_pr__pfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ sources the held side
+xeamute   eapout   mute     gate     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ opens while the low range clips
 xeardiode earep    earep    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xearout   gate     earep    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=10   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ sinks the replica side
+
+* Wake branch. While held, 350 nA into the pair's tail and 175 nA into the
+* replica-side diode charge the pair's 2 pF common node and the mirror
+* gates. Driven by the low range's few nA alone they took about 100 us after
+* enable to reach their operating point, the amplifier gave no output in
+* that time, and a gate that had passed its settled level left the tone
+* dead until they woke. The switches sit on the supply side, because at
+* fast_hot a switch at earep leaked enough to pull the tone to 66 mV.
+xwaketail eatail   pea      wakesrc  VDD      sky130_fd_pr__pfet_01v8     w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 350 nA while held
+xwakesw   wakesrc  HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
+xwakerep  earep    pea      wakerep  VDD      sky130_fd_pr__pfet_01v8     w=1    l=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ 175 nA while held
+xwakersw  wakerep  HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
 
 * ---------------------------------------------------------------------------
 * Fast paths
@@ -160,19 +175,35 @@ xearout   gate     earep    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4   
 * held side gives current only above 0.6 of its tail, which it reaches
 * 14 mV below balance, about a fifth of the target on OUT. It is dead
 * around the settled tone and raises the gate quickly once the tone falls
-* well short. On the low range it squegged against the downward path.
+* well short. On the low range it squegged against the downward path, so
+* there the held side is shorted.
+*
+* Downward from the held levels, low range only: the same pair runs from
+* 0.2 uA, and its replica side sinks the integrator above 0.55 of its tail,
+* which it reaches about 10 mV above balance at slow_cold. It lands the gate
+* near its settled level after the first compression, where the error
+* amplifier alone crept there over 150 us. It is off while the clip flag is
+* up, because held crests read high early in compression and the extra
+* drain then took the tt gate past its settled level until the tone died.
 
-xfatail   fatail   pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1.9 uA, high range only
+xfatail   fatail   pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1.9 uA high, 0.2 uA low
 xfaheld   faup     held     fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ weak inversion at 1.9 uA, so the dead zone is 14 mV wide
-xfarep    VSS      rheld    fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
+xfarep    fadown   rheld    fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 xfaref    faref    pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.2  l=2    nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 of the tail
 xfarefd   faref    faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfarefu   faup     faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfudiode  faup     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ takes the excess only
 xfumute   faup     clipped  VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ off for 30 us after a clip
+xfulow    faup     rangeb   VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ no upward path on the low range
 xfucopy   fupd     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfupd     fupd     fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfuout    integ    fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ raises the gate toward the park
+
+xfdref    fadown   faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.92 l=2    nf=1 ad=0.267 as=0.267 pd=2.42  ps=2.42           $ 0.55 of the tail
+xfddiode  fadown   fadown   VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ takes the excess only
+xfdmute   fadown   clipped  VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ off while the clip flag is up
+xfdout    fdout    fadown   VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ copies the excess into the integrator
+xfdsw     integ    rangeb   fdout    VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ low range only
 
 * Downward: OUT's own crest against 150 % of the target on the low range
 * and 120 % on the high range, in continuous time.
@@ -183,11 +214,16 @@ xfuout    integ    fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1   
 * On the high range it pulls the gate itself. On the low range it drains the
 * integrator alone, because a share through the series resistor moved the
 * gate faster than the envelope could answer and the tone squegged. The
-* low-range drain is a third of the excess, because the whole excess took
-* the gate 40 mV past its settled level within two periods and the tone
-* died for about 100 us. The low range keeps the 150 % threshold, because
-* at 120 % its drain ran on after the first overshoot and the tone fell to a
-* fifth of the target before it recovered.
+* low-range drain is the whole excess. With a third of it the slow_cold
+* tone sat in compression for 120 us, where the gate travels 0.64 V from
+* its park against 0.3 V at tt. The whole excess once took the tt gate past
+* its settled level and the tone died for 80 us, but only because the
+* error amplifier was still asleep after enable. A cascode from pkfeed
+* caps the drain at about 110 nA at tt and 170 nA at fast_hot. Uncapped, the
+* fast_hot drain took the gate past its settled level within 20 us and the
+* tone squegged. The low range keeps the 150 % threshold, because at 120 %
+* its drain ran on after the first overshoot and the tone fell to a fifth
+* of the target before it recovered.
 * The crest side's diode and its copies are 8/1. A 2/2 diode needed 1.06 V
 * at slow_cold and left xcliptap 30 mV, so that side passed a seventh of
 * its excess and the low-range tone sat in compression for 250 us.
@@ -225,13 +261,17 @@ xclipcopl clipn    clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2   
 xclipn    clipn    clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xclipout  cliphs   clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3 mult=3 $ 12 times the excess on the high range
 xcliphsw  gate     RANGE    cliphs   VSS      sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ into the gate, within a cycle
-xclipoutl cliplo   clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=6    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a third of the excess on the low range
+xclipoutl drainmid clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ the whole excess on the low range
+xdraincap cliplo   pkfeed   drainmid VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=2    nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ caps the drain near 0.8 of pkfeed
 xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ integrator only
 
 * Held crests read low in compression, so the upward path is muted for
 * about 30 us after the clip last acted. The flag is a mirror of the clip
 * current, because a switch driven from the clip's own diode leaked enough
-* at fast_hot to hold the mute on after the tone had died.
+* at fast_hot to hold the mute on after the tone had died. On the low range
+* the trough side raises the flag too, since the slow_cold crest side
+* barely clips, and the flag also opens the error amplifier's sourcing
+* output. Its 6 nA push on stale held crests otherwise fought the drain.
 xflagsrc  clipflag clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58           $ copies the clip current
 xflagcap  clipflag VSS      sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                                      $ 0.5 pF
 xflagsink clipflag pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=6    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA, 30 us from 1 V
@@ -239,6 +279,12 @@ xflagn1   flagb    clipflag VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42
 xflagp1   flagb    clipflag VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xflagn2   clipped  flagb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xflagp2   clipped  flagb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xflagsrcl flagl    clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ copies the trough clip current
+xflaglsw  clipflag RANGE    flagl    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ low range only
+xmuten1   mute     flagb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ mute = clipped on the low range
+xmuten2   mute     RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ minimum NOR
+xmutep1   mutemid  flagb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26           $ twice wide for the series pair
+xmutep2   mute     RANGE    mutemid  VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26           $ twice wide for the series pair
 
 * ---------------------------------------------------------------------------
 * Integrator and park clamp
@@ -274,16 +320,22 @@ xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 * ---------------------------------------------------------------------------
 * Triode and gate network
 * ---------------------------------------------------------------------------
-* The gate follows 0.55 of the drain-source swing, which cancels the
-* triode's HD2 with its well on vcm. The integrator returns to the R1b tap
-* that carries the same share, so the series resistor adds no phase to the
-* gate's swing. The capacitors keep the gate's parasitics to VSS from
-* pulling that share and stay small, because with the series resistor they
-* set a pole of the loop. At 1 pF in all it lies 2.4 us out on the low
-* range, under one period of the tone.
+* The gate follows about 0.57 of the drain-source swing, which cancels the
+* triode's HD2 with its well on vcm. The null sits near 0.60 rather than
+* 0.5, because the pfet's slope factor is about 1.2 at its settled gate.
+* The capacitors are split 0.61 to 0.39, since the triode's own gate
+* capacitance, mostly to its well on vcm, and the wire to VSS pull the
+* share down by about 0.04. The 0.55 split gave 0.513 and thd_low 2.12 %
+* at tt. A DC offset across the triode moves the null by about 0.01 per mV
+* through its cubic term, and X sits 7.5 mV under vcm at fast_hot near
+* code 4, so the share stays under tt's best of 0.585. The integrator
+* returns to the R1b tap that carries the same share, so the series
+* resistor adds no phase to the gate's swing. The capacitors stay small,
+* because with the series resistor they set a pole of the loop. At 1 pF in
+* all it lies 2.4 us out on the low range, under one period of the tone.
 
-xgatedrn  X        gate     sky130_fd_pr__cap_mim_m3_1  w=8.8  l=30                                                                    $ 0.55 pF, 0.55 of the pair
-xgatesrc  VCM      gate     sky130_fd_pr__cap_mim_m3_1  w=7.2  l=30                                                                    $ 0.45 pF
+xgatedrn  X        gate     sky130_fd_pr__cap_mim_m3_1  w=9.8  l=30                                                                    $ 0.61 pF, sets the share with xgatesrc
+xgatesrc  VCM      gate     sky130_fd_pr__cap_mim_m3_1  w=6.2  l=30                                                                    $ 0.39 pF, 1 pF in all for the loop pole
 xtriode   X        gate     VCM      VCM      sky130_fd_pr__pfet_01v8_lvt w=4.5  l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58  m=4 mult=4  $ 30 uS added at Z1 with the gate at VSS
 
 * Estimated wire loads

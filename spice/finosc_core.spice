@@ -31,17 +31,8 @@ xdac   VDD VSS ibdac RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 xc1 z1 VSS sky130_fd_pr__cap_mim_m3_1 w=46.9 l=46.9      $ 4.40 pF, 20 times the Z-node parasitics
 xc2 z2 VSS sky130_fd_pr__cap_mim_m3_1 w=46.9 l=46.9      $ 4.40 pF, matches C1
 
-* R1 = R1a + R1b, 18.6 kohm for gm1 R1 near 1.17, 85 % res_high_po by value
-* in each part. R1b is 0.42 R1, so the triode spans 30 uS at Z1 at every corner.
-* R1b is split at 0.55 of its drop above vcm, with the same mix on both
-* sides. The tap carries the triode gate network's ground, so the gate
-* follows the drain-source swing by a resistor ratio in phase.
-xr1ah z1    r1am  VSS sky130_fd_pr__res_high_po w=0.69 l=18.3  $ 9.02 kohm
-xr1ag r1am  x         sky130_fd_pr__res_generic_po w=0.33 l=9.07 $ 1.59 kohm
-xr1bh x     r1bm  VSS sky130_fd_pr__res_high_po w=0.69 l=5.30  $ 2.98 kohm
-xr1bg r1bm  r1tap     sky130_fd_pr__res_generic_po w=0.33 l=2.95 $ 0.52 kohm
-xr1ch r1tap r1cm  VSS sky130_fd_pr__res_high_po w=0.69 l=6.72  $ 3.65 kohm
-xr1cg r1cm  vcm       sky130_fd_pr__res_generic_po w=0.33 l=3.61 $ 0.63 kohm, tap at 0.55 of R1b
+* R1 with the triode's drain and gate-network taps
+xr1 z1 x r1tap vcm VSS finosc_r1
 
 * ---------------------------------------------------------------------------
 * Amplitude loop and output
