@@ -84,8 +84,11 @@ The first table lists the findings of the first review.
      - THD budgeted per range, gm1 HD3 held to 0.15 %, triode gate driven
        with half its drain-source swing through equal capacitors.
      - range (thd_low_pct with hd2_low_pct and hd3_low_pct), gm1
-     - thd_low 1.91 % at the nominal code (HD2 1.90 %, HD3 0.18 %); the
-       fixed-resistor run is not made yet
+     - thd_low 1.43 % at tt, 1.24 % at fast_hot and 2.99 % at slow_cold
+       (range, commit 7a49a21); the triode share bench (make triodeshare)
+       on that network at tt puts HD2 at OUT at 0.64 % in the loop, 0.62 %
+       with the gate pinned at its settled share and 0.38 % with a trimmed
+       linear resistor in the triode's place
    * - DR7
      - A class-A vcm buffer modulated about 80 % leaves 5 to 10 mV of second
        harmonic on vcm, which reaches OUT five times on the low range.
@@ -380,12 +383,19 @@ crest on the high range), because sampled crests misread in gm1
 compression and could not bring the first overshoot down. An upward fast
 path on the high range raises the gate once the tone falls a fifth short.
 Missing-crest timers close both switches when no crest has come for about
-10 us, so a lost crest cannot freeze the held level.
+4 us, so a lost crest cannot freeze the held level. On the low range a wake
+branch charges the error amplifier's nodes while held, the clip drains the
+whole excess under a cascode cap and mutes the amplifier's sourcing side,
+and a second pair on the held levels lands the gate after the first
+compression.
 
-The triode gate takes 0.55 of the drain-source swing through two
-capacitors, and the 14 pF integrator returns to a tap of R1b at the same
+The triode gate takes 0.567 of the drain-source swing through two
+capacitors of 0.61 and 0.39 pF, because the triode's own gate capacitance
+pulled an equal-share split to 0.513 while the HD2 null lies near 0.6, and
+the 14 pF integrator returns to a tap of R1b at the same
 share rather than to a quiet node, so the series resistor neither pulls nor
-shifts that share. R1b is 0.42 of R1, as planned. The
+shifts that share. R1b is 0.42 of R1, as planned, with the tap at 0.565 of
+R1b. The
 hold lasts 1.5 us on each side of its edge, 96 cycles of the 32 MHz control
 clock in all, and every bench holds for exactly that time.
 

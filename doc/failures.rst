@@ -231,6 +231,54 @@ block by block. The runs named are the block benches at the corner given.
 26. Stronger low-range clip drains (two thirds and all of the excess) and a
     mute of the error amplifier while clipped did not settle slow_cold and
     lost the tt tone for up to 200 us, so none was kept.
+27. With the whole excess as the low-range drain, the tt tone died from 60
+    to 140 us, and at code 0 it died for about 120 us after the first
+    compression (scratch runs of the range bench). The error amplifier's
+    nA tail took about 100 us after enable to charge the pair's 2 pF common
+    node and its mirror gates, and gave no output until then. A wake branch
+    now drives 350 nA into the tail and 175 nA into the replica-side diode
+    while held.
+28. With the wake switch at the replica-side diode, the fast_hot low-range
+    tone settled at 65.6 mV, because the switch leaked into that mirror.
+    Both wake switches sit on the supply side with l=0.5.
+29. In compression at slow_cold the error amplifier pushed the gate up at 5
+    to 7 nA on stale held crests against a 40 to 57 nA drain, and the clip
+    flag never rose, because it copied only the crest side, which passes 13
+    to 22 nA there. On the low range the trough clip raises the flag too,
+    and the flag opens the amplifier's sourcing output.
+30. The whole excess as the low-range drain, uncapped, took the fast_hot
+    gate more than 100 mV down within 20 us and the tone squegged and was
+    lost. A cascode from pkfeed caps the drain.
+31. After compression the slow_cold gate landed 7 to 20 mV from its settled
+    level and the error amplifier alone took over 150 us to close that, so
+    the envelope still fell 5.3 % over the window. A low-range downward
+    path from the held levels, off while the clip flag is up, lands the
+    gate. Left on in compression, where held crests read high, it drained
+    the tt gate past its settled level and the tone died for 80 us. With
+    items 27 to 31 the low range settles at every sign-off corner (range
+    bench, commit 7a49a21), which is the third recorded attempt at it.
+32. thd_low read 2.12 % at tt, almost all HD2 (range bench). The gate took
+    0.513 of the drain-source swing, not the 0.55 of its capacitors,
+    because the triode's own gate capacitance and the wire load pull it
+    toward vcm, while the HD2 null of the pfet_01v8_lvt with its well on vcm
+    lies near 0.60. The capacitors are 0.61 and 0.39 pF and the R1b tap sits
+    at 0.565, which gives a share of 0.567 and 1.39 % at tt.
+33. The low-range HD2 moved by about 1 % when gm2's mirrors changed. The
+    triode's cubic term turns a DC offset across it into HD2, up to about
+    0.15 % at OUT per mV, and Z1's mean follows about four times gm2's input
+    offset through the Z2 integrator, so X moved from -7.9 to -1.8 mV
+    against vcm. The two settled HD2 values seen earlier were these two
+    circuits, not two states of one.
+34. A share at tt's best of 0.585 raised fast_hot at code 4 to 1.89 %,
+    because X sits 7.5 mV under vcm there and moves that corner's null to
+    about 0.53. The share was lowered to 0.567, which gives 1.66 % there.
+35. The loop's comments gave the error amplifier's low-range tail as
+    1.7 nA, the timer sources as 16 nA and the park feed as 49 nA, from the
+    W/L ratios of xea's current. A probe of the range bench at tt on commit
+    7a49a21 read 4.8 nA, 45 nA and 130 nA, because the 0.42 um pfet copies
+    carry about three times their W/L share, so the missing-crest timers
+    fire after about 4 us rather than 10 us. The loop had been tuned on the
+    simulated currents, so the comments now give those and no size changed.
 
 7 Benches
 =========
@@ -248,6 +296,15 @@ block by block. The runs named are the block benches at the corner given.
 4. Two sign-off simulations of the same bench started together share one
    run folder, and one emptied the other's. Parallel runs now get an output
    folder each.
+5. A fixed 15.08 kohm resistor in the triode's place, the run that was to
+   isolate the triode's share of thd_low, grew the tone into compression at
+   301 mV, because gm1 compresses too little at 100 mV to hold a tone
+   against a linear loss. The triode share bench trims that resistor slowly
+   from the mean square of X.
+6. The agc, stab and gm1 benches carried their own copies of R1, which kept
+   the old tap when the core's moved, and the stab bench's C1 was still
+   5 pF. R1 is now the subcircuit finosc_r1, which the core and every bench
+   instantiate, and the stab bench's C1 is 4.40 pF.
 
 8 Drawn blocks
 ==============

@@ -8,7 +8,7 @@
 * ---------------------------------------------------------------------------
 
 xibn      IBN      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=16   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ 2 uA diode, gm/ID 8 so the follower sinks match
-xeafeed   pea      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=16   nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ 350 nA
+xeafeed   pea      IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=16   nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ 280 nA
 xea       pea      pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ diode for the small pfet copies
 xfafeedhi fahigh   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=3.9  l=16   nf=1 ad=1.131 as=1.131 pd=8.58  ps=8.58           $ 1.9 uA, high range only
 xfarange  pfa      RANGE    fahigh   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
@@ -63,14 +63,14 @@ xxd2n     xferd    xferb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42
 xxd2p     xferd    xferb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * Missing-crest timers. Each phase resets the other's timer, and a phase
-* that lasts about 10 us closes both switches as while held, so the error
+* that lasts about 4 us closes both switches as while held, so the error
 * amplifier sees the follower's mean. Without them a crest lost in gm1
 * compression, where OUTQ's mean moves faster than qref, froze the held
 * level and the tone died.
-xtimertsr timert   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA
-xtimertc  timert   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF, 0.8 V in 10 us
+xtimertsr timert   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 45 nA at tt, the narrow pfet carries three times its W/L share
+xtimertc  timert   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF, 0.8 V in 3.6 us
 xtimertrs timert   xfer     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each transfer
-xtimerxsr timerx   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA
+xtimerxsr timerx   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 45 nA
 xtimerxc  timerx   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF
 xtimerxrs timerx   track    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each track
 xstalen1  staleb   timert   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -134,17 +134,19 @@ xrheldcap rheld    VSS      sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8           
 * The pair's gates are the transfer capacitors. Both drains fold into
 * mirrors, because at fast_hot the held levels sit near 0.4 V and a simple
 * mirror load could not lift the gate to its 0.85 V settled level. The tail
-* is 1.7 nA on the low range and 39 nA on the high range and sets both gains.
+* is 4.8 nA on the low range and 100 nA on the high range at tt and sets
+* both gains. Its narrow pfet copies carry about three times their W/L
+* share of xea's current, and the loop was tuned on the simulated currents.
 * The series resistor is 2.4 Mohm on the low range and 0.55 Mohm on the
 * high range. The low-range tail was 5 nA, and with the four times longer
 * crest delay its envelope rang with a period near 60 us and squegged at
 * code 0, so its three stacked devices set the proportional gain to a
 * third.
 
-xeatail   eatail   pea      eatailm  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 1.7 nA through the stack
+xeatail   eatail   pea      eatailm  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 4.8 nA through the stack
 xeatailm  eatailm  pea      eatailt  VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xeatailt  eatailt  pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=14.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xeatailhi eahigh   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 37 nA more on the high range
+xeatailhi eahigh   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 99 nA more on the high range
 xearange  eatail   rangeb   eahigh   VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ switch
 xeaheld   eaheld   held     eatail   eatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=20   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ 400 um2, 1.0 mV sigma across the pair
 xearep    earep    rheld    eatail   eatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=20   nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ matches xeaheld
@@ -193,7 +195,7 @@ xfaref    faref    pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.2 
 xfarefd   faref    faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfarefu   faup     faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfudiode  faup     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ takes the excess only
-xfumute   faup     clipped  VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ off for 30 us after a clip
+xfumute   faup     clipped  VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ off for about 10 us after a clip
 xfulow    faup     rangeb   VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ no upward path on the low range
 xfucopy   fupd     faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfupd     fupd     fupd     VDD      VDD      sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -266,7 +268,7 @@ xdraincap cliplo   pkfeed   drainmid VSS      sky130_fd_pr__nfet_01v8     w=0.7 
 xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ integrator only
 
 * Held crests read low in compression, so the upward path is muted for
-* about 30 us after the clip last acted. The flag is a mirror of the clip
+* about 10 us after the clip last acted. The flag is a mirror of the clip
 * current, because a switch driven from the clip's own diode leaked enough
 * at fast_hot to hold the mute on after the tone had died. On the low range
 * the trough side raises the flag too, since the slow_cold crest side
@@ -274,7 +276,7 @@ xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1   
 * output. Its 6 nA push on stale held crests otherwise fought the drain.
 xflagsrc  clipflag clipd    VDD      VDD      sky130_fd_pr__pfet_01v8     w=8    l=1    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58           $ copies the clip current
 xflagcap  clipflag VSS      sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                                      $ 0.5 pF
-xflagsink clipflag pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=6    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 16 nA, 30 us from 1 V
+xflagsink clipflag pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=6    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ a third of pkfeed's 130 nA, 10 us from 1 V
 xflagn1   flagb    clipflag VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xflagp1   flagb    clipflag VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xflagn2   clipped  flagb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -296,7 +298,7 @@ xrpn      rpmid    RANGE    integ    VSS      sky130_fd_pr__nfet_01v8     w=0.42
 xrpp      rpmid    rangeb   integ    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=84 l=84                                                                      $ 14 pF, zero at 130 krad/s high and 30 krad/s low
 
-* The park is one triode finger at 50 nA with its source 100 mV above vcm,
+* The park is one triode finger at 130 nA with its source 100 mV above vcm,
 * so the parked triode sits 100 mV beyond the diode level of its own
 * fingers at every corner. Each clamp conducts only while held or while the
 * upward fast path runs, because 0.2 V below the park a wide one still
@@ -305,9 +307,9 @@ xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=84 l=84               
 * fast_hot against the fast path's 0.2 uA. The hold clamp has 160 units.
 * With 40 it left the integrator 130 mV above the park at slow_cold, and
 * the high-range tone took 64 us to settle from enable.
-xparkcopy pkfeed   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 49 nA
+xparkcopy pkfeed   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 130 nA at tt
 xparkdiod pkfeed   pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xparksink pkshift  pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 49 nA through both diodes
+xparksink pkshift  pkfeed   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 130 nA through both diodes
 xfinger   park     park     VTOP     VTOP     sky130_fd_pr__pfet_01v8_lvt w=4.5  l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58  ps=9.58           $ one triode finger in its own well
 xclampref pkshift  pkshift  park     park     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ one unit of xclamp
 xclamp    clamphld pkshift  integ    integ    sky130_fd_pr__pfet_01v8_lvt w=5    l=1    nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 m=32 mult=32 $ 160 units, absorbs the hold pull-up near the park

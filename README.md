@@ -70,15 +70,15 @@ the kit's models. The following table lists the blocks.
 | finosc_agc | crest detector with replica, PI error amplifier, clip paths, park clamp, triode across R1b | no |
 
 The core file `spice/finosc_core.spice` adds C1 and C2 (4.40 pF each), R1
-(18.6 kohm, 85 % res_high_po by value, R1b at 0.42 of it with a tap at 0.55
-of R1b) and the hold switches, and `finosc_diba1` and `finosc_diba2` join
+from `spice/finosc_r1.spice` (18.6 kohm, 85 % res_high_po by value, R1b at
+0.42 of it with a tap at 0.565 of R1b) and the hold switches, and `finosc_diba1` and `finosc_diba2` join
 each transconductor to its buffer.
 
 ## 4 Amplitude loop
 
 The loop starts every die from growth and only adds loss. While held, the
 triode gate is parked 100 mV beyond the diode level of one of its own
-fingers at 50 nA, so the parked triode adds almost nothing at Z1 and the
+fingers at 130 nA, so the parked triode adds almost nothing at Z1 and the
 tone grows on release at every corner. A source follower at 4 uA tracks OUT
 through a 5 pF coupling capacitor. Its track capacitor follows it from
 trough to crest, and from crest to trough the crest is handed to a 0.5 pF
@@ -88,17 +88,23 @@ runs through matched switches and capacitors, so the follower's Vgs and the
 switches' charge cancel. The held level is fresh every period and never
 droops.
 
-The error amplifier is a folded pair whose tail sets the gain, 42 nA on the
-high range and about 1.7 nA on the low range. It drives the triode gate
+The error amplifier is a folded pair whose tail sets the gain, about 100 nA
+on the high range and 4.8 nA on the low range at tt. While held, a wake
+branch charges its common node and mirror gates, which its nA tail alone
+took about 100 us to do. It drives the triode gate
 through a series resistor (0.55 Mohm high, 2.4 Mohm low) into a 14 pF
 integrator, which makes it proportional plus integral. The gate is clamped
 between its park and VSS. Two continuous-time clip paths act within a cycle
 when OUT's crest or trough passes 150 % of the target (120 % for the crest
 on the high range), because sampled crests misread once gm1 compresses.
 Missing-crest timers close both switches if no crest has come for about
-10 us. The gate network takes 0.55 of the triode's drain-source swing, from
-two capacitors and from the R1b tap to which the integrator returns, which
-cancels most of the triode's second harmonic.
+4 us. On the low range the clip drains the whole excess into the integrator
+under a cascode cap, either clip side raises a flag that mutes the
+amplifier's sourcing side, and a second pair on the held levels lands the
+gate near its settled level once the flag has dropped. The gate network
+takes 0.567 of the triode's drain-source swing, from two capacitors and
+from the R1b tap to which the integrator returns, which cancels most of the
+triode's second harmonic.
 
 ## 5 Drawn blocks
 
