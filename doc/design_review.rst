@@ -277,8 +277,12 @@ The second table lists the cases found by simulating the first cut.
      - serious
      - Follower and replica at 120 um2 each (0.7 mV sigma between them
        by the kit's coefficients) with 4 uA sinks and matched switches
-       and capacitors. The error amplifier's share of the offset has not
-       been worked out.
+       and capacitors. The error amplifier's share, from the kit's
+       coefficients, is 1.85 mV sigma at its input, which with the
+       follower pair gives 1.98 mV against the 1.5 mV budget. The
+       low-range spread came from the crest comparator, which stayed
+       linear on the 25 mV low-range OUTQ, and its pair and loads are now
+       long.
      - amplitude_mismatch, amplitude_low_mismatch
      - high range met (98.1 to 107.8 mV); low range open (98.9 to 126.9
        mV)

@@ -279,6 +279,18 @@ block by block. The runs named are the block benches at the corner given.
     carry about three times their W/L share, so the missing-crest timers
     fire after about 4 us rather than 10 us. The loop had been tuned on the
     simulated currents, so the comments now give those and no size changed.
+36. Under mismatch at tt four low-range samples read 113 to 127 mV while the
+    high range stayed inside its limits (range bench, 10 samples). The 2 by
+    0.5 um crest comparator stayed linear on the 25 mV low-range OUTQ, so
+    the track ended 16 degrees before OUT's crest, where each millivolt of
+    comparator offset moved the amplitude by about 1.2 %. Its pair is now
+    8 by 2 um and its loads 4 by 4 um, which put every settled sample
+    between 97.2 and 104.6 mV in the helper's run on the loop before
+    commit 7a49a21.
+37. The longer comparator added 26 ns to the track's end, 9.5 degrees at
+    1 MHz, and the high range read 107.4 mV with three of ten samples over
+    110 mV. The starved inverter's current went from 1 to 1.5 uA, which
+    restores the 80 ns delay.
 
 7 Benches
 =========

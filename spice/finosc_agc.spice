@@ -24,19 +24,23 @@ xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84
 * ---------------------------------------------------------------------------
 * OUTQ is compared with its own mean, so the buffer offset at W2 does not
 * move the sampling instant on the 25 mV low-range quadrature tone.
+* The comparator's pair and loads are long, so that it switches at the
+* crossing itself on the low range. With 2/0.5 devices the track ended
+* 16 degrees before OUT's low-range crest, where each millivolt of
+* comparator offset moved the low-range amplitude by about 1 %.
 
 xqres     OUTQ     qref     VSS      sky130_fd_pr__res_high_po   w=0.35 l=2200                                                          $ 2.2 Mohm
 xqcap     qref     VSS      sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                                      $ 5 pF, 11 us, 1.6 mV ripple at 250 kHz
 xqshort   OUTQ     HOLDI    qref     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ presets the mean while held
 
 xctail    ctail    IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=6    l=16   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58          $ 3 uA
-xcinq     cdiode   OUTQ     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ small gate, little kickback into W2
-xcinr     cout     qref     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ matches xcinq
-xcload    cdiode   cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xcmirror  cout     cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ cout high from crest to trough
+xcinq     cdiode   OUTQ     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=2    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58          $ 16 um2 against offset, 90 fF beside gm1's 2 pF on W2
+xcinr     cout     qref     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=2    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58          $ matches xcinq
+xcload    cdiode   cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4    l=4    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ long for gain, 16 um2 against offset
+xcmirror  cout     cdiode   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4    l=4    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ cout high from crest to trough
 
 xinv1n    trkwant  cout     starve   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xstarve   starve   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1 uA, ends the track 80 ns after the crossing
+xstarve   starve   IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=3    l=16   nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58           $ 1.5 uA, with the comparator's 26 ns ends the track 80 ns after the crossing
 xdelaycap trkwant  VSS      sky130_fd_pr__cap_mim_m3_1  w=6  l=6                                                                        $ 70 fF
 xinv1p    trkwant  cout     VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 xinv2n    xfrwant  trkwant  VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
