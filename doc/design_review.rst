@@ -387,7 +387,7 @@ crest on the high range), because sampled crests misread in gm1
 compression and could not bring the first overshoot down. An upward fast
 path on the high range raises the gate once the tone falls a fifth short.
 Missing-crest timers close both switches when no crest has come for about
-4 us, so a lost crest cannot freeze the held level. On the low range a wake
+10 us, so a lost crest cannot freeze the held level. On the low range a wake
 branch charges the error amplifier's nodes while held, the clip drains the
 whole excess under a cascode cap and mutes the amplifier's sourcing side,
 and a second pair on the held levels lands the gate after the first

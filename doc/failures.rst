@@ -277,8 +277,8 @@ block by block. The runs named are the block benches at the corner given.
     W/L ratios of xea's current. A probe of the range bench at tt on commit
     7a49a21 read 4.8 nA, 45 nA and 130 nA, because the 0.42 um pfet copies
     carry about three times their W/L share, so the missing-crest timers
-    fire after about 4 us rather than 10 us. The loop had been tuned on the
-    simulated currents, so the comments now give those and no size changed.
+    fire after about 4 us rather than 10 us. The comments now give the
+    simulated currents.
 36. Under mismatch at tt four low-range samples read 113 to 127 mV while the
     high range stayed inside its limits (range bench, 10 samples). The 2 by
     0.5 um crest comparator stayed linear on the 25 mV low-range OUTQ, so
@@ -291,6 +291,28 @@ block by block. The runs named are the block benches at the corner given.
     1 MHz, and the high range read 107.4 mV with three of ten samples over
     110 mV. The starved inverter's current went from 1 to 1.5 uA, which
     restores the 80 ns delay.
+38. Once the low range settled at slow_cold, thd_low read 2.96 % there
+    (HD2 2.21 %, HD3 1.97 %, range bench, commit af45373). At -40 C the
+    triode's gate settles near weak inversion, where one device's HD3 at
+    the 65 mV swing is about 7 % in a DC scan, and agc_span rules out a
+    narrower device. Moving the share alone gave 2.61 % at 0.555 and
+    1.62 % at 0.61. A series pair of 8-finger devices on one gate, the
+    upper well on the midpoint, with 0.50 and 0.30 pF and the R1b tap at
+    0.59, gave 1.41 % at slow_cold, 0.92 % at tt and 1.06 % at fast_hot,
+    with startup_low 191 us at slow_cold (helper runs of the range bench on
+    af45373). It is not in the netlist yet, because the agcstep,
+    rangeswitch, headroom and trim benches had not run with it when this
+    session's last sign-off run started.
+39. At slow_cold the low range at code 0 stayed near 185 mV for the whole
+    agcstep run, so the target step moved its envelope 6.9 mV and no row
+    had a value, and after the switch down the low range still fell 5.1 %
+    over its window (agcstep and rangeswitch benches, commit 7a49a21). The
+    timers of item 35 fired after about 3.6 us, close to that tone's half
+    period, so they forced the switches on healthy crests and the held
+    level read low. Their sources are now 12.7 um long for the intended
+    16 nA, and in runs on af45373 with that change agcstep and rangeswitch
+    met every row at slow_cold (overshoot 19.0 % and 2.6 %, settling 17.7
+    and 80.0 us, switch_down 142.0 us, switch_up 44.0 us).
 
 7 Benches
 =========

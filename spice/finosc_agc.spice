@@ -67,14 +67,14 @@ xxd2n     xferd    xferb    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42
 xxd2p     xferd    xferb    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * Missing-crest timers. Each phase resets the other's timer, and a phase
-* that lasts about 4 us closes both switches as while held, so the error
+* that lasts about 10 us closes both switches as while held, so the error
 * amplifier sees the follower's mean. Without them a crest lost in gm1
 * compression, where OUTQ's mean moves faster than qref, froze the held
 * level and the tone died.
-xtimertsr timert   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 45 nA at tt, the narrow pfet carries three times its W/L share
-xtimertc  timert   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF, 0.8 V in 3.6 us
+xtimertsr timert   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=12.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ about 16 nA, long because the narrow pfet carries three times its W/L share
+xtimertc  timert   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF, 0.8 V in 10 us
 xtimertrs timert   xfer     VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each transfer
-xtimerxsr timerx   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=4.5  nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ 45 nA
+xtimerxsr timerx   pea      VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=12.7 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ about 16 nA
 xtimerxc  timerx   VSS      sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                                      $ 0.2 pF
 xtimerxrs timerx   track    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ reset by each track
 xstalen1  staleb   timert   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -98,7 +98,7 @@ between its park and VSS. Two continuous-time clip paths act within a cycle
 when OUT's crest or trough passes 150 % of the target (120 % for the crest
 on the high range), because sampled crests misread once gm1 compresses.
 Missing-crest timers close both switches if no crest has come for about
-4 us. On the low range the clip drains the whole excess into the integrator
+10 us. On the low range the clip drains the whole excess into the integrator
 under a cascode cap, either clip side raises a flag that mutes the
 amplifier's sourcing side, and a second pair on the held levels lands the
 gate near its settled level once the flag has dropped. The gate network
