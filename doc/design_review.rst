@@ -198,9 +198,8 @@ The first table lists the findings on the plan's amplitude loop.
        overshoot.
      - agcstep (agc_overshoot, agc_settle, both ranges, codes 0 and 127,
        every corner), osc and range from enable
-     - met at tt and fast_hot (overshoot 28.2 % at most, settling 85.1
-       us at most); open at slow_cold, where the envelope does not
-       settle
+     - met at every corner on commit 5a863bf (overshoot 26.5 % at
+       most, settling 17.7 us high and 90.5 us low at most)
    * - DR11
      - A finger parked at its diode level still conducts about 1.6 uS at
        Z1 at -40 C.
@@ -208,9 +207,8 @@ The first table lists the findings on the plan's amplitude loop.
      - The park sits 100 mV beyond the diode level of its own fingers.
      - osc and range start-up at every corner, growth at release in make
        mismatch
-     - start-up met on the high range at every corner (41.1 us at most);
-       low range open at slow_cold; make mismatch
-       not run
+     - start-up met at every corner on commit 5a863bf (40.3 us high and
+       149.6 us low at most); make mismatch not run on that loop
    * - DR12
      - The triode's span at its floor, 17.7 to 22.0 uS, is short of the
        +3 sigma die's settled need with margin.
@@ -261,15 +259,17 @@ The second table lists the cases found by simulating the first cut.
        the worse.
      - trim (amplitude_trimmed, thd_low_trimmed and the other trimmed
        rows), tests/test_trim.py
-     - tt met at code 53; slow_cold and fast_hot open, the low-range run
-       at the recorded code does not settle or is lost
+     - met at tt (code 53) and slow_cold (code 122) on commit 5a863bf,
+       except thd_low_trimmed at slow_cold (2.55 %); fast_hot open, the
+       low-range run at code 4 still grows 7 % over its window
    * - R6
      - Under ten samples at tt the tone died in one sample on the high
        range and squegged or died in three on the low range.
      - blocker
      - The park of DR9.
      - amplitude_mismatch, amplitude_low_mismatch
-     - high range met; low range open, 2 of 10 samples give no tone
+     - high range met; low range open, 1 of 10 samples gives no tone
+       (commit 5a863bf)
    * - R7
      - Where the tone survived, the amplitude under mismatch spanned
        64.8 to 120.7 mV, from a held-minus-replica offset of -27 to +14
@@ -284,8 +284,8 @@ The second table lists the cases found by simulating the first cut.
        linear on the 25 mV low-range OUTQ, and its pair and loads are now
        long.
      - amplitude_mismatch, amplitude_low_mismatch
-     - high range met (98.1 to 107.8 mV); low range open (98.9 to 126.9
-       mV)
+     - high range met (101.4 to 105.3 mV); low range 97.7 to 104.4 mV
+       in 9 samples, 1 without a tone (commit 5a863bf)
    * - R8
      - The range ratio under mismatch spanned 0.24128 to 0.25823,
        because segment 0 alone carries the low range and its mirror and
@@ -295,8 +295,8 @@ The second table lists the cases found by simulating the first cut.
        which takes the spread of the low-range gm over the high-range gm
        from 4.1 % to 1.19 % (1 sigma, gm2 bench, 10 samples at tt).
      - range_ratio_mismatch (10 samples at tt)
-     - 0.2475 to 0.2538 in 8 samples; open, 2 samples give no low-range
-       tone
+     - 0.2502 to 0.2541 in 9 samples; open, 1 sample gives no low-range
+       tone (commit 5a863bf)
    * - R9
      - Every kit device with m=N carried one device's mismatch on all N
        copies, and the DAC read a largest step of up to 2.93 % under
@@ -323,8 +323,8 @@ The second table lists the cases found by simulating the first cut.
      - The park removes the preset's dependence on range, and
        rangeswitch now changes range from a settled tone.
      - rangeswitch (switch_down, switch_up, switch_hold_parked)
-     - switch_down and switch_up met (186.0 and 43.8 us at slow_cold);
-       switch_hold_parked open, 20.6 to 138.5 mV
+     - switch_down and switch_up met (142.0 and 44.0 us at slow_cold,
+       commit 5a863bf); switch_hold_parked open, 20.6 to 138.8 mV
    * - R12
      - The headroom bench covered only the gm1 and gm2 tails, while a
        core buffer tail sat at 158.5 mV at slow_cold.
@@ -332,7 +332,8 @@ The second table lists the cases found by simulating the first cut.
      - The headroom bench reads every tail of the IP at codes 0, nominal
        and 127 and at the trough of a settled tone.
      - headroom (tail_min_mv)
-     - 203 mV at tt and 221 mV at fast_hot; no value at slow_cold
+     - 191.8 mV at tt and 220.7 mV at fast_hot; open at slow_cold, 126.6
+       mV at the DIBA2 core buffer's tail (commit 5a863bf)
    * - R13
      - At five of six crossings start-up missed 50 us, one gave no low-
        range tone, and two missed thd_low.
@@ -340,8 +341,8 @@ The second table lists the cases found by simulating the first cut.
      - The revised loop, then a make target that runs the block benches,
        osc and range at the crossings and records its table.
      - make crossings, recorded in doc/crossings.rst
-     - run on commit 292a8ff and recorded in doc/crossings.rst; open at
-       six of ten crossings, on the low range and on start-up at ff 1.62
+     - run on commit 292a8ff and recorded in doc/crossings.rst, not rerun
+       on the loop of commit 5a863bf; open at six of ten crossings, on the low range and on start-up at ff 1.62
        V 85 C, and listed in signoff/pending
    * - R14
      - The stab bench fed the buffers an ideal 2 uA, while the real bias

@@ -121,62 +121,65 @@ extracted netlists into m=N mult=N lines for the whole-circuit benches.
 
 ## 6 Results
 
-Every figure below comes from one sign-off run, `make signoff` on commit
-567644c, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
-resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low), with
-ten fixed-seed mismatch samples where a row asks for them. The whole-circuit
-benches (osc, range, rangeswitch, agcstep, headroom, pushing, trim) ran with
-the extracted gm1, gm2 and core buffers and the other blocks as schematics.
-The block rows of gm1, gm2 and the core buffer come from their extracted
-netlists, and the DAC rows from its schematic. No figure comes from a model.
-Each entry gives the worst corner, or the corner that failed, as listed in
-the following table.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone
+of commit 5a863bf with an empty HOME, at the corners tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot
+(ff, 1.98 V, 85 C, low), with ten fixed-seed mismatch samples where a row
+asks for them. The whole-circuit benches (osc, range, rangeswitch, agcstep,
+headroom, pushing, trim) ran with the extracted gm1, gm2 and core buffers
+and the other blocks as schematics. The block rows of gm1, gm2 and the core
+buffer come from their extracted netlists, and the DAC rows from its
+schematic. No figure comes from a model. Each entry gives the worst corner,
+or the corner that failed, as listed in the following table.
 
 | figure | limit | result | corner | view |
 |---|---|---|---|---|
-| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.009 MHz | tt | extracted core |
-| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.800 to 1.271 MHz | slow_cold, fast_hot | extracted core |
-| trimmed error at 27 C | +-1 % | 0.019 % at code 53, no value at the extremes | tt, open at slow_cold and fast_hot | extracted core |
-| drift from 27 C, trimmed | +-4 % | 2.95 % | tt | extracted core |
+| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.010 MHz | tt | extracted core |
+| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.801 to 1.270 MHz | slow_cold, fast_hot | extracted core |
+| trimmed error at 27 C | +-1 % | 0.044 % at code 53 and 0.099 % at code 122, no value at fast_hot | tt, slow_cold, open at fast_hot | extracted core |
+| drift from 27 C, trimmed | +-4 % | 3.00 % | tt | extracted core |
 | trim span f(127)/f(0) | at least 1.667 | 1.687 | fast_hot | DAC schematic |
 | largest trim step | at most 0.8 % | 0.745 %, 0.766 % under mismatch | slow_cold | DAC schematic |
 | least trim step under mismatch | at least 0.1 % | 0.241 % | fast_hot | DAC schematic |
-| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2516 and 0.2532, no value at slow_cold | tt, fast_hot | extracted core |
-| range ratio under mismatch | each sample in limits | 0.2475 to 0.2538 in 8 samples, 2 without a tone | tt | extracted core |
-| amplitude, high range | 90 to 110 mV | 103.8 to 104.5 mV | fast_hot | extracted core |
-| amplitude, high range, under mismatch | each sample in limits | 98.1 to 107.8 mV | tt | extracted core |
-| amplitude, low range | 90 to 110 mV | 101.5 and 102.0 mV, no value at slow_cold | tt, fast_hot | extracted core |
-| amplitude, low range, under mismatch | each sample in limits | 98.9 to 126.9 mV, 2 samples without a tone | tt | extracted core |
-| THD, high range | at most 2 % | 1.68 % | slow_cold | extracted core |
-| THD, low range | at most 2 % | 2.12 %, missed | tt | extracted core |
-| start-up, high range | at most 50 us | 41.1 us | tt | extracted core |
-| start-up, low range | at most 200 us | 155.7 us, no value at slow_cold | tt | extracted core |
-| envelope ripple | at most 2 % | 0.37 % | slow_cold | extracted core |
-| supply current, high range | at most 300 uA | 218.7 uA | tt | extracted core |
-| supply pushing | +-13.9 %/V | 9.15 %/V | tt | extracted core |
-| least tail voltage | at least 150 mV | 203 mV, no value at slow_cold | tt | extracted core |
-| phase margin, output, core and vcm buffers | at least 45 deg | 57.9, 54.4 and 60.4 deg | fast_hot, fast_hot, tt | core buffer extracted |
+| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2504 to 0.2535 | slow_cold, fast_hot | extracted core |
+| range ratio under mismatch | each sample in limits | 0.2502 to 0.2541 in 9 samples, 1 without a tone | tt | extracted core |
+| amplitude, high range | 90 to 110 mV | 102.5 to 105.7 mV | fast_hot | extracted core |
+| amplitude, high range, under mismatch | each sample in limits | 101.4 to 105.3 mV | tt | extracted core |
+| amplitude, low range | 90 to 110 mV | 99.8 to 102.3 mV | slow_cold | extracted core |
+| amplitude, low range, under mismatch | each sample in limits | 97.7 to 104.4 mV in 9 samples, 1 without a tone | tt | extracted core |
+| THD, high range | at most 2 % | 1.42 % | fast_hot | extracted core |
+| THD, high range, stretch goal | at most 0.5 % | 1.15 to 1.42 %, missed | every corner | extracted core |
+| THD, low range | at most 2 % | 1.41 and 1.16 %, 3.05 % missed | tt, fast_hot, slow_cold | extracted core |
+| start-up, high range | at most 50 us | 40.3 us | slow_cold | extracted core |
+| start-up, low range | at most 200 us | 149.6 us | slow_cold | extracted core |
+| envelope ripple | at most 2 % | 0.31 % | fast_hot | extracted core |
+| supply current, high range | at most 300 uA | 218.4 uA | tt | extracted core |
+| supply pushing | +-13.9 %/V | 9.16 %/V | tt | extracted core |
+| least tail voltage | at least 150 mV | 191.8 and 220.7 mV, 126.6 mV missed | tt, fast_hot, slow_cold | extracted core |
+| phase margin, output, core and vcm buffers | at least 45 deg | 57.9, 54.4 and 60.3 deg | fast_hot, fast_hot, tt | core buffer extracted |
 | core buffer lag at 1 MHz | at most 3 deg | 2.67 deg | slow_cold | extracted |
 | gm1 HD3 at 224 mV | at most 0.15 % | 0.099 % | fast_hot | extracted |
 | gm2 describing function | at least 0.95 | 0.9505 | slow_cold | extracted |
-| triode span at Z1 | at least 30 uS | 31.6 uS | slow_cold | schematic |
-| settled triode gate place, high range | 0.05 to 0.75 | 0.256 to 0.379 | fast_hot, slow_cold | extracted core |
-| target step overshoot, high and low range | at most 30 % | 28.2 % and 4.1 %, no value at slow_cold | fast_hot, tt | extracted core |
-| target step settling, high and low range | at most 50 and 200 us | 13.5 and 85.1 us, no value at slow_cold | fast_hot, tt | extracted core |
-| second and third harmonic on vcm, low range | at most 0.2 mV | 0.047 and 0.027 mV, no value at slow_cold | fast_hot | extracted core |
+| triode span at Z1 | at least 30 uS | 31.7 uS | slow_cold | schematic |
+| settled triode gate place, high and low range | 0.05 to 0.75 | 0.256 to 0.379 and 0.185 to 0.331 | fast_hot, slow_cold | extracted core |
+| target step overshoot, high and low range | at most 30 % | 26.5 % and 3.1 % | fast_hot, tt | extracted core |
+| target step settling, high and low range | at most 50 and 200 us | 17.7 and 90.5 us | slow_cold, tt | extracted core |
+| second and third harmonic on vcm, low range | at most 0.2 mV | 0.123 and 0.075 mV | fast_hot, slow_cold | extracted core |
 | harmonics on vcm, vcm buffer alone | at most 0.2 mV | 0.080 mV | fast_hot, slow_cold | schematic |
-| settling after a range change, high to low | at most 200 us | 186.0 us | slow_cold | extracted core |
-| settling after a range change, low to high | at most 50 us | 43.8 us | slow_cold | extracted core |
-| OUT off its mean at the end of a range-change hold | at most 10 mV | 20.6 to 138.5 mV, missed | slow_cold | extracted core |
+| settling after a range change, high to low | at most 200 us | 142.0 us | slow_cold | extracted core |
+| settling after a range change, low to high | at most 50 us | 44.0 us | slow_cold | extracted core |
+| OUT off its mean at the end of a range-change hold | at most 10 mV | 20.6 to 138.8 mV, missed | slow_cold | extracted core |
 | bias start-up | at most 10 us | 0.99 us | slow_cold | schematic |
 
 The open items, each with its reason, are listed in `signoff/pending`, which
-CI prints. The low range does not settle at slow_cold, so its rows have no
-value there, and the trim bench fails at both extremes on its low-range run
-at the recorded code. Low-range THD at tt, the low-range amplitude under
-mismatch and the state of OUT after a range-change hold are missed. The
-control logic, the behavioural model and two of the planted faults are not
-built yet.
+CI prints. The low range's THD misses at slow_cold, where the triode works
+near weak inversion, and the DIBA2 core buffer's tail falls to 126.6 mV at
+the trough of the high-range tone there. The trim command's low-range run at
+fast_hot does not settle within its window at the recorded code, so the
+trimmed rows have no value at that corner. One low-range mismatch sample at
+tt loses its tone, and the state of OUT after a range-change hold is missed.
+The control logic, the behavioural model and two of the planted faults are
+not built yet.
 
 The drawn blocks each pass their own sign-off (DRC, LVS, extraction and one
 row on the extracted block) in the same run. Their areas are listed in the
@@ -222,11 +225,11 @@ with every block as schematic, before the loop's last changes.
 | vcmbuf | harmonics, DC load and recovery | 11 |
 | gm1, buf, stab, bias | block transients and AC | 3 to 7 each |
 
-The whole sign-off of commit 567644c, five configurations side by side on
-8 cores, took 44 minutes while a sweep used three of the cores. CI on a
-clean clone of commit 0bf8361, with an empty HOME and the machine otherwise
-idle, took 32 minutes and ended with SIGNOFF OPEN for finosc and SIGNOFF
-PASS for the four drawn blocks.
+CI on a clean clone of commit 0bf8361, with an empty HOME and the machine
+otherwise idle, took 32 minutes and ended with SIGNOFF OPEN for finosc and
+SIGNOFF PASS for the four drawn blocks. The run on commit 5a863bf that gave
+section 6 took 40 minutes, for the first 18 of which a second sign-off run
+shared the machine.
 
 ## 8 Use
 
