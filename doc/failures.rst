@@ -312,7 +312,10 @@ block by block. The runs named are the block benches at the corner given.
     level read low. Their sources are now 12.7 um long for the intended
     16 nA, and in runs on af45373 with that change agcstep and rangeswitch
     met every row at slow_cold (overshoot 19.0 % and 2.6 %, settling 17.7
-    and 80.0 us, switch_down 142.0 us, switch_up 44.0 us).
+    and 80.0 us, switch_down 142.0 us, switch_up 44.0 us). The same change
+    left the trim command's low-range run at fast_hot, code 4, still
+    growing 7 % over its window, where it had settled at 101.2 mV on
+    af45373 (sign-off run of 5a863bf). That is open.
 
 7 Benches
 =========
