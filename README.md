@@ -50,7 +50,7 @@ The core `finosc_core` has the pins listed in the following table.
 | RANGE | input | CMOS | high selects 1 MHz (16 segments), low selects 250 kHz (1 segment) |
 | TRIM[6:0] | input | CMOS | trim code, binary, nominal 55 |
 | OUT | output | vcm_q +- 100 mV | tone, into 10 pF and 100 kohm to VSS |
-| OUTQ | output | vcm_q +- 100 mV high, +- 25 mV low | quadrature tone, drives the amplitude loop's crest timing |
+| OUTQ | output | vcm_q +- 100 mV high, +- 25 mV low | quadrature tone inside the oscillator loop, for observation only, to be left unloaded as in every figure |
 
 ## 3 Blocks
 
@@ -152,6 +152,8 @@ or the corner that failed, as listed in the following table.
 | THD, low range | at most 2 % | 1.41 and 1.16 %, 3.05 % missed | tt, fast_hot, slow_cold | extracted core |
 | start-up, high range | at most 50 us | 40.3 us | slow_cold | extracted core |
 | start-up, low range | at most 200 us | 149.6 us | slow_cold | extracted core |
+| amplitude, low range, at the recorded code | 90 to 110 mV | 101.7 and 103.0 mV, missed at fast_hot | tt, slow_cold, fast_hot | extracted core |
+| start-up, low range, at the recorded code | at most 200 us | 118.6 and 155.7 us, missed at fast_hot | tt, slow_cold, fast_hot | extracted core |
 | envelope ripple | at most 2 % | 0.31 % | fast_hot | extracted core |
 | supply current, high range | at most 300 uA | 218.4 uA | tt | extracted core |
 | supply pushing | +-13.9 %/V | 9.16 %/V | tt | extracted core |
@@ -174,9 +176,11 @@ or the corner that failed, as listed in the following table.
 The open items, each with its reason, are listed in `signoff/pending`, which
 CI prints. The low range's THD misses at slow_cold, where the triode works
 near weak inversion, and the DIBA2 core buffer's tail falls to 126.6 mV at
-the trough of the high-range tone there. The trim command's low-range run at
-fast_hot does not settle within its window at the recorded code, so the
-trimmed rows have no value at that corner. One low-range mismatch sample at
+the trough of the high-range tone there. At fast_hot the low range at the
+recorded code loses its tone after the first overshoot and returns late, so
+the trimmed low-range amplitude and start-up are missed there, and the trim
+command prints no value for the other trimmed rows at that corner. One
+low-range mismatch sample at
 tt loses its tone, and the state of OUT after a range-change hold is missed.
 The control logic, the behavioural model and two of the planted faults are
 not built yet.
