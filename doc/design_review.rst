@@ -366,6 +366,14 @@ The second table lists the cases found by simulating the first cut.
      - triode_place, triode_place_low, tests/test_trim.py,
        tests/test_report.py
      - met: 0.256 to 0.379 on the high range; tests pass
+   * - R16
+     - High-range start-up took 51 to 90 us at 1.62 V and hot and at the
+       slow process's recorded codes.
+     - serious
+     - Transmission-gate preset of qref. The amplifier's slew is not
+       mended.
+     - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
+     - open: 57.5 to 79.5 us
 
 4 Departures from the plan
 ==========================
@@ -386,13 +394,13 @@ Three parts have no place in the plan. Continuous-time clip paths pull the
 gate when OUT's crest or trough passes 150 % of the target (120 % for the
 crest on the high range), because sampled crests misread in gm1
 compression and could not bring the first overshoot down. An upward fast
-path on the high range raises the gate once the tone falls a fifth short.
-Missing-crest timers close both switches when no crest has come for about
-10 us, so a lost crest cannot freeze the held level. On the low range a wake
-branch charges the error amplifier's nodes while held, the clip drains the
-whole excess under a cascode cap and mutes the amplifier's sourcing side,
-and a second pair on the held levels lands the gate after the first
-compression.
+path on the high range raises the gate once the tone falls about a third
+short. Missing-crest timers close both switches when no crest has come for
+about 10 us, so a lost crest cannot freeze the held level. On the low range
+a wake branch charges the error amplifier's nodes while held, the clip
+drains the whole excess under a cascode cap and mutes the amplifier's
+sourcing side, and a second pair on the held levels lands the gate after
+the first compression.
 
 The triode gate takes 0.567 of the drain-source swing through two
 capacitors of 0.61 and 0.39 pF, because the triode's own gate capacitance

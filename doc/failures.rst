@@ -316,6 +316,40 @@ block by block. The runs named are the block benches at the corner given.
     left the trim command's low-range run at fast_hot, code 4, still
     growing 7 % over its window, where it had settled at 101.2 mV on
     af45373 (sign-off run of 5a863bf). That is open.
+40. At 1.62 V and 85 C, and at the codes that trim records on the slow
+    process, the high range took 51 to 90 us from enable to settle
+    (scratch runs of the osc deck on 4518f95: 64.1 us at tt 1.62 V 85 C,
+    code 55, and 90.1 us at ss 1.62 V 85 C, code 123). One cause was the
+    crest comparator's reference qref. It was preset through a lone nfet
+    whose gate sat at VDD, and at 1.62 V that nfet could not pass OUTQ's
+    1.0 V level, so qref kept the powered-down OUTQ near VDD and fell over
+    its RC for 20 to 50 us. The crests were timed wrong in that time, the
+    held levels read low through the first overshoot and went stale once
+    the tone fell below qref. A pfet beside the nfet makes the preset a
+    transmission gate. With it the fast_hot low range at code 4 settles
+    (28.9 us, 99.7 mV), where it had lost its tone after the first
+    overshoot, and the trim command gives every figure at fast_hot. The
+    high range still took 57.5 us at tt 1.62 V 85 C, 79.5 us at ss 1.62 V
+    85 C, code 123, and 75.4 us at ss 1.62 V 27 C, code 121, because the
+    error amplifier's 70 to 100 nA into the 14 pF integrator carries the
+    gate about 2 mV/us down from the park, 250 mV above its settled level
+    there. That is open.
+41. Four attempts at the rest of item 40 failed, each in scratch runs of
+    the osc deck. The low range's held-level drain, switched onto the high
+    range without a cap before the preset was mended, drained on stale held
+    crests and the tt tone was dead from 14 to 38 us. The clip's excess
+    copied into the integrator on the high range squegged at tt. A doubled
+    error-amplifier tail on the high range, beside that drain, gave 44.8 us
+    at ss 1.62 V 85 C but a 48.5 % overshoot of the target step at
+    fast_hot. The same drain with the preset mended and a cascode cap near
+    90 nA started the tested points of tt, ss and ff, 1.62 to 1.98 V and
+    -40 to 85 C, at the nominal and the recorded codes in 19.3 to 43.8 us,
+    and met agcstep and rangeswitch at the three corners (sign-off run in
+    the working tree), but it squegged the
+    high range at code 0 at ss 1.8 V 27 C and in mismatch sample 6 at tt,
+    where the loop before it had settled in 44.4 and 44.8 us. Cap devices
+    of 1.5 and 2 times the length, for about two thirds and half of that
+    current, took 97.6 us and squegged at code 0 there.
 
 7 Benches
 =========

@@ -151,8 +151,9 @@ class Runner:
         return self.tones[code, temp].frequency
 
     def high(self, code, temp):
-        tone_high, _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, EXACT_STEP)
-        return tone_high
+        tone_high, wave = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, EXACT_STEP)
+        startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, tone_high.amplitude)
+        return tone_high, startup
 
     def low(self, code, temp):
         tone_low, wave = self.run(code, temp, 0, report.LOW_STOP, report.LOW_FROM, LOW_STEP)
@@ -225,9 +226,10 @@ def main():
     report.emit("freq_hot_mhz",      extremes[85] * 1e-6)
     report.emit("runs",              runner.count)
 
-    ratios = [low[temp][0].frequency / high[temp].frequency for temp in temps]
-    report.emit("amp_trim_mv",         farthest([high[temp].amplitude * 1e3 for temp in temps], 100))
-    report.emit("thd_trim_pct",        largest([high[temp].thd * 100 for temp in temps]))
+    ratios = [low[temp][0].frequency / high[temp][0].frequency for temp in temps]
+    report.emit("amp_trim_mv",         farthest([high[temp][0].amplitude * 1e3 for temp in temps], 100))
+    report.emit("thd_trim_pct",        largest([high[temp][0].thd * 100 for temp in temps]))
+    report.emit("startup_trim_us",     largest([high[temp][1] * 1e6 for temp in temps]))
     report.emit("ratio_trim",          farthest(ratios, 0.25))
     report.emit("amp_low_trim_mv",     farthest([low[temp][0].amplitude * 1e3 for temp in temps], 100))
     report.emit("thd_low_trim_pct",    largest([low[temp][0].thd * 100 for temp in temps]))
@@ -236,10 +238,11 @@ def main():
     # per temperature, for the record
     for temp in temps:
         label = "27" if temp == TRIM_TEMP else "corner"
-        report.emit(f"amp_trim_{label}_mv",     high[temp].amplitude * 1e3)
-        report.emit(f"amp_low_trim_{label}_mv", low[temp][0].amplitude * 1e3)
+        report.emit(f"amp_trim_{label}_mv",      high[temp][0].amplitude * 1e3)
+        report.emit(f"startup_trim_{label}_us",  high[temp][1] * 1e6)
+        report.emit(f"amp_low_trim_{label}_mv",  low[temp][0].amplitude * 1e3)
         report.emit(f"thd_low_trim_{label}_pct", low[temp][0].thd * 100)
-        report.emit(f"ratio_trim_{label}",      low[temp][0].frequency / high[temp].frequency)
+        report.emit(f"ratio_trim_{label}",       low[temp][0].frequency / high[temp][0].frequency)
 
 
 if __name__ == "__main__":

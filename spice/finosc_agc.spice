@@ -24,6 +24,11 @@ xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84
 * ---------------------------------------------------------------------------
 * OUTQ is compared with its own mean, so the buffer offset at W2 does not
 * move the sampling instant on the 25 mV low-range quadrature tone.
+* The mean is preset to OUTQ through a transmission gate while held. An nfet
+* alone, with its gate at 1.62 V, could not pass OUTQ's 1.0 V level, so qref
+* kept the powered-down OUTQ near VDD and fell over its RC for 20 to 50 us
+* after release. Crests were timed wrong in that time, the held levels read
+* low through the first overshoot and went stale as the tone fell.
 * The comparator's pair and loads are long, so that it switches at the
 * crossing itself on the low range. With 2/0.5 devices the track ended
 * 16 degrees before OUT's low-range crest, where each millivolt of
@@ -32,6 +37,7 @@ xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84
 xqres     OUTQ     qref     VSS      sky130_fd_pr__res_high_po   w=0.35 l=2200                                                          $ 2.2 Mohm
 xqcap     qref     VSS      sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                                      $ 5 pF, 11 us, 1.6 mV ripple at 250 kHz
 xqshort   OUTQ     HOLDI    qref     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ presets the mean while held
+xqshortp  OUTQ     HOLDB    qref     VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 xctail    ctail    IBN      VSS      VSS      sky130_fd_pr__nfet_01v8     w=6    l=16   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58          $ 3 uA
 xcinq     cdiode   OUTQ     ctail    VSS      sky130_fd_pr__nfet_01v8_lvt w=8    l=2    nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58          $ 16 um2 against offset, 90 fF beside gm1's 2 pF on W2
@@ -178,11 +184,12 @@ xwakersw  wakerep  HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 * Fast paths
 * ---------------------------------------------------------------------------
 * Upward, high range only: a second pair compares the held levels, and its
-* held side gives current only above 0.6 of its tail, which it reaches
-* 14 mV below balance, about a fifth of the target on OUT. It is dead
-* around the settled tone and raises the gate quickly once the tone falls
-* well short. On the low range it squegged against the downward path, so
-* there the held side is shorted.
+* held side gives current only above 0.6 of its tail. A DC sweep of the
+* pair and its mirrors alone at 1.9 uA puts that 28 to 37 mV below balance
+* at tt, slow_cold and fast_hot, and the downward threshold 19 to 24 mV
+* above. It is dead around the settled tone and raises the gate quickly once
+* the tone falls well short. On the low range it squegged against the
+* downward path, so there the held side is shorted.
 *
 * Downward from the held levels, low range only: the same pair runs from
 * 0.2 uA, and its replica side sinks the integrator above 0.55 of its tail,
@@ -191,9 +198,12 @@ xwakersw  wakerep  HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 * amplifier alone crept there over 150 us. It is off while the clip flag is
 * up, because held crests read high early in compression and the extra
 * drain then took the tt gate past its settled level until the tone died.
+* On the high range, with a cascode cap on its drain, it squegged the tone
+* at code 0 on the slow process at 1.8 V and 27 C, and in one mismatch
+* sample at tt.
 
 xfatail   fatail   pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1.9 uA high, 0.2 uA low
-xfaheld   faup     held     fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ weak inversion at 1.9 uA, so the dead zone is 14 mV wide
+xfaheld   faup     held     fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ moderate inversion at 1.9 uA
 xfarep    fadown   rheld    fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58
 xfaref    faref    pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.2  l=2    nf=1 ad=0.348 as=0.348 pd=2.98  ps=2.98           $ 0.6 of the tail
 xfarefd   faref    faref    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -271,9 +281,9 @@ xclipoutl drainmid clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1   
 xdraincap cliplo   pkfeed   drainmid VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=2    nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ caps the drain near 0.8 of pkfeed
 xcliplsw  integ    rangeb   cliplo   VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ integrator only
 
-* Held crests read low in compression, so the upward path is muted for
-* about 10 us after the clip last acted. The flag is a mirror of the clip
-* current, because a switch driven from the clip's own diode leaked enough
+* The upward path is muted for about 10 us after the clip last acted, so
+* that it cannot fight the clip. The flag is a mirror of the clip current,
+* because a switch driven from the clip's own diode leaked enough
 * at fast_hot to hold the mute on after the tone had died. On the low range
 * the trough side raises the flag too, since the slow_cold crest side
 * barely clips, and the flag also opens the error amplifier's sourcing

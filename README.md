@@ -83,9 +83,10 @@ tone grows on release at every corner. A source follower at 4 uA tracks OUT
 through a 5 pF coupling capacitor. Its track capacitor follows it from
 trough to crest, and from crest to trough the crest is handed to a 0.5 pF
 transfer capacitor at the gate of the error amplifier. The crest instants
-come from OUTQ against its own mean. A replica follower at the target VTOP
-runs through matched switches and capacitors, so the follower's Vgs and the
-switches' charge cancel. The held level is fresh every period and never
+come from OUTQ against its own mean, which a transmission gate presets to
+OUTQ while held. A replica follower at the target VTOP runs through matched
+switches and capacitors, so the follower's Vgs and the switches' charge
+cancel. The held level is fresh every period and never
 droops.
 
 The error amplifier is a folded pair whose tail sets the gain, about 100 nA
