@@ -373,7 +373,7 @@ The second table lists the cases found by simulating the first cut.
      - Transmission-gate preset of qref. The amplifier's slew is not
        mended.
      - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
-     - open: 57.5 to 79.5 us
+     - open: 57.5 to 78.7 us
 
 4 Departures from the plan
 ==========================
