@@ -315,7 +315,7 @@ block by block. The runs named are the block benches at the corner given.
     and 80.0 us, switch_down 142.0 us, switch_up 44.0 us). The same change
     left the trim command's low-range run at fast_hot, code 4, still
     growing 7 % over its window, where it had settled at 101.2 mV on
-    af45373 (sign-off run of 5a863bf). That is open.
+    af45373 (sign-off run of 5a863bf). Item 40 mends it.
 40. At 1.62 V and 85 C, and at the codes that trim records on the slow
     process, the high range took 51 to 90 us from enable to settle
     (scratch runs of the osc deck on 4518f95: 64.1 us at tt 1.62 V 85 C,

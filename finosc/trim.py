@@ -150,15 +150,16 @@ class Runner:
             self.tones[code, temp], _ = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, SEARCH_STEP)
         return self.tones[code, temp].frequency
 
+    def timed(self, code, temp, rng, stop, frm, step):
+        settled, wave = self.run(code, temp, rng, stop, frm, step)
+        startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, settled.amplitude)
+        return settled, startup
+
     def high(self, code, temp):
-        tone_high, wave = self.run(code, temp, 1, SEARCH_STOP, SEARCH_FROM, EXACT_STEP)
-        startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, tone_high.amplitude)
-        return tone_high, startup
+        return self.timed(code, temp, 1, SEARCH_STOP, SEARCH_FROM, EXACT_STEP)
 
     def low(self, code, temp):
-        tone_low, wave = self.run(code, temp, 0, report.LOW_STOP, report.LOW_FROM, LOW_STEP)
-        startup = tone.startup_time(wave["time"], wave["v(out)"], report.ENABLE, tone_low.amplitude)
-        return tone_low, startup
+        return self.timed(code, temp, 0, report.LOW_STOP, report.LOW_FROM, LOW_STEP)
 
 
 # ---------------------------------------------------------------------------

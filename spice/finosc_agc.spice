@@ -24,11 +24,9 @@ xrangep   rangeb   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84
 * ---------------------------------------------------------------------------
 * OUTQ is compared with its own mean, so the buffer offset at W2 does not
 * move the sampling instant on the 25 mV low-range quadrature tone.
-* The mean is preset to OUTQ through a transmission gate while held. An nfet
-* alone, with its gate at 1.62 V, could not pass OUTQ's 1.0 V level, so qref
-* kept the powered-down OUTQ near VDD and fell over its RC for 20 to 50 us
-* after release. Crests were timed wrong in that time, the held levels read
-* low through the first overshoot and went stale as the tone fell.
+* The mean is preset to OUTQ through a transmission gate while held, since
+* an nfet alone cannot pass OUTQ's 1.0 V at a 1.62 V supply, and a stale
+* mean mistimes the crests for tens of microseconds after release.
 * The comparator's pair and loads are long, so that it switches at the
 * crossing itself on the low range. With 2/0.5 devices the track ended
 * 16 degrees before OUT's low-range crest, where each millivolt of
@@ -198,9 +196,8 @@ xwakersw  wakerep  HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 * amplifier alone crept there over 150 us. It is off while the clip flag is
 * up, because held crests read high early in compression and the extra
 * drain then took the tt gate past its settled level until the tone died.
-* On the high range, with a cascode cap on its drain, it squegged the tone
-* at code 0 on the slow process at 1.8 V and 27 C, and in one mismatch
-* sample at tt.
+* It stays off on the high range, where it squegs the tone at code 0 on the
+* slow process even with its drain capped.
 
 xfatail   fatail   pfa      VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ 1.9 uA high, 0.2 uA low
 xfaheld   faup     held     fatail   fatail   sky130_fd_pr__pfet_01v8_lvt w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58          $ moderate inversion at 1.9 uA

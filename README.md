@@ -86,8 +86,7 @@ transfer capacitor at the gate of the error amplifier. The crest instants
 come from OUTQ against its own mean, which a transmission gate presets to
 OUTQ while held. A replica follower at the target VTOP runs through matched
 switches and capacitors, so the follower's Vgs and the switches' charge
-cancel. The held level is fresh every period and never
-droops.
+cancel. The held level is fresh every period and never droops.
 
 The error amplifier is a folded pair whose tail sets the gain, about 100 nA
 on the high range and 4.8 nA on the low range at tt. While held, a wake
