@@ -374,6 +374,14 @@ The second table lists the cases found by simulating the first cut.
        mended.
      - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
      - open: 57.5 to 78.7 us
+   * - R17
+     - THD missed 2 % at 1.62 V with typical and fast process, because
+       gm1's output cascode and mirror ran out of headroom.
+     - serious
+     - Wider gm1 mirror and cascodes. gm2's supply-dependent offset is
+       not mended.
+     - thd_low_low_supply, thd_low_supply
+     - met: 1.90, 1.89 and 1.88 %
 
 4 Departures from the plan
 ==========================

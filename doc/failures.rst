@@ -17,6 +17,18 @@ block by block. The runs named are the block benches at the corner given.
    twice its width, each in a well tied to its source, gave 0.86 uS.
 3. Body effect multiplies the degeneration by n, so gm1 came to 56.6 uS
    against 62.8 uS. Rs was shortened to 25.3 kohm.
+4. At 1.62 V the output cascode kept only 0.16 V at a 1.2 V crest of Z
+   against a saturation voltage of 0.12 V at tt and 85 C, and its output
+   conductance rose fivefold on every crest. The low range's THD read
+   2.30 % at tt 1.62 V 27 C and 2.70 % at 85 C, and the high range's
+   2.06 % at ff 1.62 V 85 C (range and osc benches, extracted). A smaller
+   cascode bias drop starved the mirror instead and raised the harmonic
+   current further, a plain mirror of L = 2 um without cascode gave five
+   times the HD2 even at 1.8 V, and cascodes of L = 0.5 um did worse at
+   every 1.62 V point (scratch harmonic runs of gm1 alone, Z swinging as in the
+   core). A mirror three times and cascodes twice as wide run near gm/ID 15
+   with 0.1 V beyond saturation each at ff 1.62 V 85 C, and gave 1.90 %,
+   1.89 % and 1.88 % at those three points.
 
 2 Trim DAC and gm2
 ==================
@@ -62,6 +74,25 @@ block by block. The runs named are the block benches at the corner given.
    so the trim bench found no code there (sign-off run of commit 999e319).
    At 27 C code 0 at fast_hot gave 0.9476 MHz. C1 and C2 went from 4.55 pF
    to 4.40 pF, which centres the two end codes on 1 MHz.
+10. gm2's offset at W1 moves by about 18 mV per volt of supply, because the
+    diode side's drain follows VDD while Z2 sits at vcm. The pair's
+    channel-length modulation carries about four fifths of it and the
+    mirror the rest (operating points of one segment at tt). Through Z1's
+    DC level it puts a DC drain-source voltage on the triode, whose cubic
+    term turns it into low-range HD2 of about 0.12 % per mV at W1 (range
+    bench at tt 1.62 V with a source in series with DIBA2's N input,
+    scratch runs). A pair of L = 6 um or a mirror of L = 8 um took only 12 %
+    and 8 % off the slope. Cascodes over both sides of every pair, gated
+    150 mV above vcm, cut the slope to a fifth and kept 0.125 V across the
+    cascode at the high range's Z2 trough at ff 1.62 V 85 C. They moved the
+    low range's THD at tt 1.62 V from 1.90 to 1.81 % at 27 C and from 1.77
+    to 1.82 % at 85 C, raised it at 1.98 V from 1.21 to 1.27 %, took the
+    high range at ff 1.62 V 85 C from 1.66 to 1.49 % and lowered the tone
+    by 0.8 % (range and osc benches on the schematics, the gate driven from
+    an ideal source, scratch runs). Extrapolated from the offset runs, the
+    HD2 null lies near a W1 offset of -10 mV rather than at zero, so an
+    offset-free gm2 gives only the mid-supply HD2, and the cascodes were
+    not kept.
 
 3 Buffers
 =========

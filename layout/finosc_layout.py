@@ -556,15 +556,17 @@ def gm1():
                (middle, {"a": "rsmid", "b": "rsn"}), (source, {"a": "rsn", "b": "sn"}),
                *chain(long, 10, "cast", "cas", "biasr")])
 
-    # Mirror and its bias diode, interdigitated
+    # Mirror and its bias diode, interdigitated in three like rows
     dummy = (load, mos("VDD", "VDD", "VDD", "VDD"))
     half = centroid("ABBAABBAABBAAB", (load, mos("mird", "gate", "VDD", "VDD")), (load, mos("miro", "gate", "VDD", "VDD")))
-    block.row([dummy, *half[:14], (load, mos("cast", "cast", "VDD", "VDD")), *half[14:], dummy])
+    for _ in range(3):
+        block.row([dummy, *half[:14], (load, mos("cast", "cast", "VDD", "VDD")), *half[14:], dummy])
 
-    # Cascodes, each side in its own well tied to its source
+    # Cascodes, each side in its own wells tied to its source
     for source_net, drain in (("mird", "gate"), ("miro", "Z")):
         dummy = (load, mos(source_net, source_net, source_net, source_net))
-        block.row([dummy, *[(load, mos(drain, "cas", source_net, source_net))] * 28, dummy])
+        for _ in range(2):
+            block.row([dummy, *[(load, mos(drain, "cas", source_net, source_net))] * 28, dummy])
     return block
 
 

@@ -16,7 +16,7 @@ xbiasn cas   IBN VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.5 l=2 nf=1 ad=1.305
 * is the beta-multiplier current through a res_high_po like its own, so it
 * is PTAT rather than a ratio of resistors, and rises with temperature while
 * the pfet_01v8_lvt Vsg falls.
-xbiasp cast  cast  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1   $ one mirror unit at 2 uA, same density as the mirror
+xbiasp cast  cast  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3 mult=3    $ three mirror units at 2 uA, same density as the mirror
 xbiasr cast  cas   VSS       sky130_fd_pr__res_high_po    w=0.69 l=211    $ 100 kohm, 0.2 V at 2 uA
 
 * ---------------------------------------------------------------------------
@@ -36,13 +36,14 @@ xrsnh  rsn   sn     VSS      sky130_fd_pr__res_high_po    w=0.69 l=21.75  $ 10.8
 * Wide-swing cascoded mirror load
 * ---------------------------------------------------------------------------
 * The mirror and cascode share the 0.42 V that VDD leaves above a 1.2 V crest
-* of Z at 1.62 V, about 0.2 V each.
+* of Z at 1.62 V, about 0.21 V each. Both run near gm/ID 15, so that each
+* keeps about 0.1 V beyond its saturation voltage there, hot and fast.
 
-xmird  mird  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 mult=14  $ gm/ID 12 at 28 uA, pole near 60 MHz
-xmiro  miro  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 mult=14  $ matches xmird
+xmird  mird  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=42 mult=42  $ gm/ID 15 at 28 uA, pole near 33 MHz
+xmiro  miro  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=42 mult=42  $ matches xmird
 * The cascodes sit in their own wells tied to their sources, so their Vsg
 * carries no body effect and leaves the mirror its drain voltage.
-xcasd  gate  cas   mird mird sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28  $ twice the mirror width for a low Vsg
-xcaso  Z     cas   miro miro sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28  $ matches xcasd
+xcasd  gate  cas   mird mird sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=56 mult=56  $ gm/ID 16, wider only at the cost of Z capacitance
+xcaso  Z     cas   miro miro sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=56 mult=56  $ matches xcasd
 
 .ends finosc_gm1
