@@ -373,7 +373,7 @@ The second table lists the cases found by simulating the first cut.
      - Transmission-gate preset of qref. The amplifier's slew is not
        mended.
      - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
-     - open: 57.5 to 78.7 us
+     - open: 50.4 to 77.6 us (CI run of f573a3a)
    * - R17
      - THD missed 2 % at 1.62 V with typical and fast process, because
        gm1's output cascode and mirror ran out of headroom.
@@ -381,7 +381,7 @@ The second table lists the cases found by simulating the first cut.
      - Wider gm1 mirror and cascodes. gm2's supply-dependent offset is
        not mended.
      - thd_low_low_supply, thd_low_supply
-     - met: 1.90, 1.89 and 1.88 %
+     - met: 1.90, 1.89 and 1.88 % (CI run of f573a3a)
 
 4 Departures from the plan
 ==========================

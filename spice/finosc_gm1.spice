@@ -43,7 +43,7 @@ xmird  mird  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as
 xmiro  miro  gate  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=42 mult=42  $ matches xmird
 * The cascodes sit in their own wells tied to their sources, so their Vsg
 * carries no body effect and leaves the mirror its drain voltage.
-xcasd  gate  cas   mird mird sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=56 mult=56  $ gm/ID 16, wider only at the cost of Z capacitance
+xcasd  gate  cas   mird mird sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=56 mult=56  $ gm/ID 16, no wider because of Z capacitance
 xcaso  Z     cas   miro miro sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=56 mult=56  $ matches xcasd
 
 .ends finosc_gm1

@@ -122,7 +122,7 @@ extracted netlists into m=N mult=N lines for the whole-circuit benches.
 ## 6 Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit 0782cca with an empty HOME, at the corners tt (1.8 V, 27 C),
+of commit f573a3a with an empty HOME, at the corners tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low), with ten fixed-seed mismatch samples where a row
 asks for them. The whole-circuit benches (osc, range, rangeswitch, agcstep,
@@ -134,56 +134,59 @@ or the corner that failed, as listed in the following table.
 
 | figure | limit | result | corner | view |
 |---|---|---|---|---|
-| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.010 MHz | tt | extracted core |
-| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.801 to 1.270 MHz | slow_cold, fast_hot | extracted core |
-| trimmed error at 27 C | +-1 % | 0.030 %, 0.097 % and 0.316 % at codes 53, 122 and 4 | fast_hot | extracted core |
-| drift from 27 C, trimmed | +-4 % | 3.01 % | tt | extracted core |
+| untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.003 MHz | tt | extracted core |
+| untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.795 to 1.246 MHz | slow_cold, fast_hot | extracted core |
+| trimmed error at 27 C | +-1 % | -0.181 %, 0.062 % and 0.107 % at codes 54, 124 and 5 | tt | extracted core |
+| drift from 27 C, trimmed | +-4 % | -3.22 % | tt | extracted core |
 | trim span f(127)/f(0) | at least 1.667 | 1.687 | fast_hot | DAC schematic |
 | largest trim step | at most 0.8 % | 0.745 %, 0.766 % under mismatch | slow_cold | DAC schematic |
 | least trim step under mismatch | at least 0.1 % | 0.241 % | fast_hot | DAC schematic |
-| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2504 to 0.2535 | slow_cold, fast_hot | extracted core |
-| range ratio under mismatch | each sample in limits | 0.2502 to 0.2533 in 9 samples, 1 without a tone | tt | extracted core |
-| amplitude, high range | 90 to 110 mV | 102.5 to 105.7 mV | fast_hot | extracted core |
-| amplitude, high range, under mismatch | each sample in limits | 101.9 to 106.6 mV | tt | extracted core |
-| amplitude, low range | 90 to 110 mV | 99.9 to 102.3 mV | slow_cold | extracted core |
-| amplitude, low range, under mismatch | each sample in limits | 99.4 to 108.6 mV in 9 samples, 1 without a tone | tt | extracted core |
-| THD, high range | at most 2 % | 1.42 % | fast_hot | extracted core |
-| THD, high range, stretch goal | at most 0.5 % | 1.15 to 1.42 %, missed | every corner | extracted core |
-| THD, low range | at most 2 % | 1.40 and 1.16 %, 3.06 % missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range | at most 50 us | 40.3 us | slow_cold | extracted core |
-| start-up, high range, tt at 1.62 V and 85 C | at most 50 us | 57.5 us, missed | tt | extracted core |
-| start-up, low range | at most 200 us | 150.0 us | slow_cold | extracted core |
-| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2509 to 0.2537 | slow_cold, fast_hot | extracted core |
-| amplitude, high range, at the recorded code | 90 to 110 mV | 103.3 to 107.8 mV | slow_cold | extracted core |
-| amplitude, low range, at the recorded code | 90 to 110 mV | 101.0 to 103.1 mV | slow_cold | extracted core |
-| THD, high range, at the recorded code | at most 2 % | 1.32 % | slow_cold | extracted core |
-| THD, low range, at the recorded code | at most 2 % | 1.42 and 1.67 %, 2.55 % missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range, at the recorded code | at most 50 us | 33.2 and 30.6 us, 75.2 us missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 78.7 us at 1.62 V and 58.6 us at 1.8 V, missed, no value at 1.98 V | slow_cold supplies at 85 C | extracted core |
-| start-up, low range, at the recorded code | at most 200 us | 155.8 us | slow_cold | extracted core |
+| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2505 to 0.2541 | slow_cold, fast_hot | extracted core |
+| range ratio under mismatch | each sample in limits | 0.2503 to 0.2535 in 9 samples, 1 without a tone | tt | extracted core |
+| amplitude, high range | 90 to 110 mV | 102.4 to 105.3 mV | fast_hot | extracted core |
+| amplitude, high range, under mismatch | each sample in limits | 101.8 to 106.5 mV | tt | extracted core |
+| amplitude, low range | 90 to 110 mV | 99.7 to 101.9 mV | slow_cold | extracted core |
+| amplitude, low range, under mismatch | each sample in limits | 98.1 to 106.6 mV in 9 samples, 1 without a tone | tt | extracted core |
+| THD, high range | at most 2 % | 1.62 % | fast_hot | extracted core |
+| THD, high range, stretch goal | at most 0.5 % | 1.25 to 1.62 %, missed | every corner | extracted core |
+| THD, low range | at most 2 % | 1.41 and 1.21 %, 2.95 % missed | tt, fast_hot, slow_cold | extracted core |
+| THD, low range, tt at 1.62 V, 27 and 85 C | at most 2 % | 1.90 and 1.89 % | tt | extracted core |
+| THD, high range, fast process at 1.62 V and 85 C | at most 2 % | 1.88 % | fast_hot | extracted core |
+| start-up, high range | at most 50 us | 44.4 us | slow_cold | extracted core |
+| start-up, high range, tt at 1.62 V and 85 C | at most 50 us | 50.4 us, missed | tt | extracted core |
+| start-up, low range | at most 200 us | 150.8 us | slow_cold | extracted core |
+| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2511 to 0.2540 | slow_cold, fast_hot | extracted core |
+| amplitude, high range, at the recorded code | 90 to 110 mV | 103.4 to 107.4 mV | slow_cold | extracted core |
+| amplitude, low range, at the recorded code | 90 to 110 mV | 100.8 to 102.4 mV | slow_cold | extracted core |
+| THD, high range, at the recorded code | at most 2 % | 1.45 % | fast_hot | extracted core |
+| THD, low range, at the recorded code | at most 2 % | 1.41 and 1.69 %, 2.44 % missed | tt, fast_hot, slow_cold | extracted core |
+| start-up, high range, at the recorded code | at most 50 us | 37.4 and 36.1 us, 74.2 us missed | tt, fast_hot, slow_cold | extracted core |
+| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 77.6 us at 1.62 V and 57.6 us at 1.8 V, missed, no value at 1.98 V | slow_cold supplies at 85 C | extracted core |
+| start-up, low range, at the recorded code | at most 200 us | 153.9 us | fast_hot | extracted core |
 | envelope ripple | at most 2 % | 0.20 % | fast_hot | extracted core |
-| supply current, high range | at most 300 uA | 218.4 uA | tt | extracted core |
-| supply pushing | +-13.9 %/V | 9.16 %/V | tt | extracted core |
-| least tail voltage | at least 150 mV | 191.9 and 220.7 mV, 126.5 mV missed | tt, fast_hot, slow_cold | extracted core |
+| supply current, high range | at most 300 uA | 218.6 uA | tt | extracted core |
+| supply pushing | +-13.9 %/V | 9.19 %/V | tt | extracted core |
+| least tail voltage | at least 150 mV | 193.1 and 220.7 mV, 126.6 mV missed | tt, fast_hot, slow_cold | extracted core |
 | phase margin, output, core and vcm buffers | at least 45 deg | 57.9, 54.4 and 60.3 deg | fast_hot, fast_hot, tt | core buffer extracted |
 | core buffer lag at 1 MHz | at most 3 deg | 2.67 deg | slow_cold | extracted |
-| gm1 HD3 at 224 mV | at most 0.15 % | 0.099 % | fast_hot | extracted |
+| gm1 HD3 at 224 mV | at most 0.15 % | 0.142 % | fast_hot | extracted |
 | gm2 describing function | at least 0.95 | 0.9505 | slow_cold | extracted |
 | triode span at Z1 | at least 30 uS | 31.7 uS | slow_cold | schematic |
-| settled triode gate place, high and low range | 0.05 to 0.75 | 0.256 to 0.379 and 0.185 to 0.331 | fast_hot, slow_cold | extracted core |
-| target step overshoot, high and low range | at most 30 % | 27.9 % and 4.0 % | fast_hot, tt | extracted core |
-| target step settling, high and low range | at most 50 and 200 us | 17.7 and 88.5 us | slow_cold, tt | extracted core |
-| second and third harmonic on vcm, low range | at most 0.2 mV | 0.123 and 0.075 mV | fast_hot, slow_cold | extracted core |
+| settled triode gate place, high and low range | 0.05 to 0.75 | 0.262 to 0.381 and 0.184 to 0.330 | fast_hot, slow_cold | extracted core |
+| target step overshoot, high and low range | at most 30 % | 26.8 % and 3.2 % | fast_hot, tt | extracted core |
+| target step settling, high and low range | at most 50 and 200 us | 18.5 and 91.4 us | slow_cold, tt | extracted core |
+| second and third harmonic on vcm, low range | at most 0.2 mV | 0.118 and 0.074 mV | fast_hot, slow_cold | extracted core |
 | harmonics on vcm, vcm buffer alone | at most 0.2 mV | 0.080 mV | fast_hot, slow_cold | schematic |
 | settling after a range change, high to low | at most 200 us | 142.1 us | slow_cold | extracted core |
-| settling after a range change, low to high | at most 50 us | 43.9 us | slow_cold | extracted core |
-| OUT off its mean at the end of a range-change hold | at most 10 mV | 20.6 to 138.8 mV, missed | slow_cold | extracted core |
+| settling after a range change, low to high | at most 50 us | 44.2 us | slow_cold | extracted core |
+| OUT off its mean at the end of a range-change hold | at most 10 mV | 21.4 to 138.3 mV, missed | slow_cold | extracted core |
 | bias start-up | at most 10 us | 0.99 us | slow_cold | schematic |
 
 The open items, each with its reason, are listed in `signoff/pending`, which
 CI prints. The low range's THD misses at slow_cold, where the triode works
-near weak inversion, and the DIBA2 core buffer's tail falls to 126.5 mV at
-the trough of the high-range tone there. The high range settles too slowly
+near weak inversion and gm2's offset, which follows the supply, puts a DC
+voltage across it. The DIBA2 core buffer's tail falls to 126.6 mV at the
+trough of the high-range tone there. The high range settles too slowly
 at 1.62 V and 85 C and at the codes that the slow process records, because
 after the first overshoot the error amplifier carries the triode gate down
 from its park at about 2 mV/us. At 1.98 V and 85 C on the slow process the
@@ -199,7 +202,7 @@ following table.
 
 | block | configuration | row on the extracted block | area (um2) | verdict |
 |---|---|---|---|---|
-| finosc_gm1 | signoff/finosc_gm1.toml | gm1_hd3, and the planted layout fault | 10838 | SIGNOFF PASS |
+| finosc_gm1 | signoff/finosc_gm1.toml | gm1_hd3, and the planted layout fault | 15752 | SIGNOFF PASS |
 | finosc_gm2 | signoff/finosc_gm2.toml | gm2_describing | 15451 | SIGNOFF PASS |
 | finosc_buf | signoff/finosc_buf.toml | core_buffer_lag | 11117 | SIGNOFF PASS |
 | finosc_dac | signoff/finosc_dac.toml | trim_span | 187960 | SIGNOFF PASS |
@@ -237,11 +240,11 @@ with every block as schematic, before the loop's last changes.
 | vcmbuf | harmonics, DC load and recovery | 11 |
 | gm1, buf, stab, bias | block transients and AC | 3 to 7 each |
 
-CI on a clean clone of commit 0782cca, with an empty HOME and the machine
-otherwise idle, took 72 minutes and ended with SIGNOFF OPEN for finosc and
+CI on a clean clone of commit f573a3a, with an empty HOME and the machine
+otherwise idle, took 76 minutes and ended with SIGNOFF OPEN for finosc and
 SIGNOFF PASS for the four drawn blocks, and it gave section 6. Its trim
-bench also ran the slow process at 85 C at each of the three supplies, 21
-minutes of trim runs beside the other benches.
+bench also ran the slow process at 85 C at each of the three supplies
+beside the other benches.
 
 ## 8 Use
 
