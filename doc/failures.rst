@@ -25,10 +25,10 @@ block by block. The runs named are the block benches at the corner given.
    cascode bias drop starved the mirror instead and raised the harmonic
    current further, a plain mirror of L = 2 um without cascode gave five
    times the HD2 even at 1.8 V, and cascodes of L = 0.5 um did worse at
-   every 1.62 V point (scratch harmonic runs of gm1 alone, Z swinging as in the
-   core). A mirror three times and cascodes twice as wide run near gm/ID 15
-   with 0.1 V beyond saturation each at ff 1.62 V 85 C, and gave 1.90 %,
-   1.89 % and 1.88 % at those three points.
+   every 1.62 V point (scratch harmonic runs of gm1 alone, Z swinging as
+   in the core). A mirror three times and cascodes twice as wide run near
+   gm/ID 15 with 0.1 V beyond saturation each at ff 1.62 V 85 C, and gave
+   1.90 %, 1.89 % and 1.88 % at those three points (CI run of f573a3a).
 
 2 Trim DAC and gm2
 ==================
