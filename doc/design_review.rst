@@ -373,7 +373,9 @@ The second table lists the cases found by simulating the first cut.
      - Transmission-gate preset of qref. The amplifier's slew is not
        mended.
      - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
-     - open: 50.4 to 77.6 us (CI run of f573a3a)
+     - open: 50.4 to 77.6 us (CI run of f573a3a); a share capacitor
+       release preset (0c4649a) took fast_hot's trimmed start-up to
+       56.4 us and was taken out
    * - R17
      - THD missed 2 % at 1.62 V with typical and fast process, because
        gm1's output cascode and mirror ran out of headroom.

@@ -381,38 +381,45 @@ block by block. The runs named are the block benches at the corner given.
     where the loop before it had settled in 44.4 and 44.8 us. Cap devices
     of 1.5 and 2 times the length, for about two thirds and half of that
     current, took 97.6 us and squegged at code 0 there.
-42. Released at the park, the integrator sat 255 to 290 mV above its
+42. Released at the park, the integrator sits 255 to 290 mV above its
     settled level at every corner and code tried, and after the first
-    overshoot the envelope fell by about 1 mV/us while the gate crept down
+    overshoot the envelope falls by about 1 mV/us while the gate creeps down
     (77.6 us at ss 1.62 V 85 C, code 124, and 50.4 us at tt 1.62 V 85 C).
-    Six changes failed in scratch runs of the osc deck on ab68351, given
-    here at those two points. A resistor under the hold clamp's
-    reference, fed by the park's 130 nA, lowered the preset by 100 to
-    230 mV at tt and gave 68.8 to 32.0 us and 46.0 to 17.9 us, but its drop
+    Seven changes failed. The first six are scratch runs of the osc deck on
+    ab68351, given at those two points. A resistor under the hold clamp's
+    reference, fed by the park's 130 nA, lowered the preset by 100 to 230 mV
+    at tt and gave 68.8 to 32.0 us and 46.0 to 17.9 us, but its drop
     followed the bias current and the sink's headroom, from 85 mV at
     slow_cold, where the sink sits 0.11 V above VSS, to 275 mV at fast_hot.
     A proportional resistor of twice the value made the envelope ring with
     an 8 us period (81.9 and 65.8 us). Half the integrator on the high
-    range, or twice the error amplifier's tail with half the resistor,
-    each over the 150 mV resistor, gave 24.5 and 30.1 us at ss but 61.0 and 49.7 % overshoot of the
-    target step at fast_hot, code 0. A share capacitor, emptied while held
-    and joined to the integrator on release, starts the loop a fixed share
-    of the park below it. Shares of 0.2, 0.25 and 0.28 met both points but
-    left the tone squegging for 50 to 100 us at code 0 on the slow process
-    at 1.8 V 27 C, and at 1.98 V -40 C for 0.28, where the clip's twelve
-    times the excess cut each overshoot to a tenth. A clip of four or eight
-    times with shares of 0.25 and 0.3 removed that, but let the first
-    overshoot run to 1.8 times the target and took 58.3 us at ss 1.62 V
-    27 C, code 124. A share of 0.3 with the clip unchanged is kept. It
-    starts the loop 80 mV under to 90 mV over its settled gate, and the
-    tone settled in 19.8 to 49.5 us at the ten points run (slow process at
-    its recorded codes at 27 and 85 C, at code 0 at 1.8 V 27 C and 1.98 V
-    -40 C, and at slow_cold, tt at 1.8 V 27 C and 1.62 V 85 C, fast
-    process at 1.62 V 85 C), and in 14.4 to 33.4 us in the first eight
-    mismatch samples at tt. At 85 C on the typical and fast
-    processes the preset lies under the settled gate, the tone dies on
-    release and regrows to 1.6 to 2 times its target, and that case is the
-    slowest (49.5 us at ff 1.62 V 85 C, against 46.7 us before).
+    range, or twice the error amplifier's tail with half the resistor, each
+    over the 150 mV resistor, gave 24.5 and 30.1 us at ss but 61.0 and 49.7
+    % overshoot of the target step at fast_hot, code 0. A share capacitor,
+    emptied to VSS while held and joined to the integrator on release,
+    starts the loop a fixed share of the park below it. Shares of 0.2, 0.25
+    and 0.28 met both points but left the tone squegging for 50 to 100 us at
+    code 0 on the slow process at 1.8 V 27 C, and at 1.98 V -40 C for 0.28,
+    where the clip's twelve times the excess cut each overshoot to a tenth.
+    A clip of four or eight times with shares of 0.25 and 0.3 removed that,
+    but let the first overshoot run to 1.8 times the target and took 58.3 us
+    at ss 1.62 V 27 C, code 124. The seventh, a share of 0.3 with the clip
+    unchanged, was committed as 0c4649a. Its CI run, stopped while
+    rangeswitch and the slow process's trim at 1.8 and 1.98 V ran and before
+    agcstep, met startup_high at every corner (19.8 to 30.8 us),
+    startup_high_low_supply (42.1 us) and startup_trimmed at slow_cold (37.6
+    us at code 124, 30.9 us at 85 C), and put every mismatch sample at tt
+    between 14.4 and 42.6 us. It took fast_hot's trimmed start-up from 36.1
+    to 56.4 us, so it was taken out. At 85 C on the fast process the settled
+    gate lies only about a quarter of the park below it, the 0.3 share
+    started the loop under it, and at code 5 the tone died on release,
+    regrew to 269 mV and squegged against the clip until 56 us. A share
+    always moves the preset in proportion to the park, which runs from 0.68
+    to 1.05 V, while the distance to the settled gate stays near 270 mV, so
+    no one share suits both the slow process at 27 C and the fast process at
+    85 C. A drop that does not follow the park needs a capacitor left on a
+    DC node, which changes the gate's share of the drain-source swing on the
+    high range, and it is not tried yet.
 
 7 Benches
 =========

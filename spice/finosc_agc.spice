@@ -307,7 +307,7 @@ xrpa      gate     rpmid    VSS      sky130_fd_pr__res_high_po   w=0.35 l=550   
 xrpb      rpmid    integ    VSS      sky130_fd_pr__res_high_po   w=0.35 l=1850                                                          $ 1.85 Mohm more on the low range
 xrpn      rpmid    RANGE    integ    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ shorts xrpb on the high range
 xrpp      rpmid    rangeb   integ    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=70.3 l=70.3                                                                  $ 9.9 pF, 14 pF with xsharecap, zero at 130 krad/s high and 30 krad/s low
+xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=84 l=84                                                                      $ 14 pF, zero at 130 krad/s high and 30 krad/s low
 
 * The park is one triode finger at 130 nA with its source 100 mV above vcm,
 * so the parked triode sits 100 mV beyond the diode level of its own
@@ -329,30 +329,6 @@ xclamphld clamphld HOLDI    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1   
 xclampup  clamprun faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ and while the fast path raises the gate
 
 xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ about 10 uA while held
-
-* Release preset, high range only. While held, the share capacitor is cut
-* off from the integrator and emptied to VSS. On release it takes 0.3 of
-* the integrator's charge, so the loop starts 0.3 of the park below it,
-* 205 to 315 mV down as the park runs from 0.68 to 1.05 V, where the
-* settled gate lies 255 to 290 mV below the park. Released at the park, the
-* integrator crept down at about 2 mV/us after the first overshoot, and the
-* high range took up to 78 us to settle at 1.62 V and 85 C. At 85 C on the
-* typical and fast processes the preset lies under the settled gate, so
-* there the tone first dies and then regrows. Shares of 0.2 to 0.28 left
-* the tone squegging for 50 to 100 us at code 0 on the slow process. On the
-* low range the capacitor stays on the integrator.
-xsharecap share    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=46 l=46                                                                      $ 4.2 pF, 0.3 of the integrator
-xsharen   share    sharen   integ    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ joins it to the integrator
-xsharep   share    shareb   integ    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xsharehd  share    HOLDI    sharemid VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ empties it while held on the high range
-xsharerg  sharemid RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-
-xshnandn1 sharen   HOLDI    shnand   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ sharen = not (HOLDI and RANGE)
-xshnandn2 shnand   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xshnandp1 sharen   HOLDI    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xshnandp2 sharen   RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xshinvn   shareb   sharen   VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xshinvp   shareb   sharen   VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------------------
 * Triode and gate network
