@@ -161,7 +161,7 @@ or the corner that failed, as listed in the following table.
 | THD, high range, at the recorded code | at most 2 % | 1.45 % | fast_hot | extracted core |
 | THD, low range, at the recorded code | at most 2 % | 1.41 and 1.69 %, 2.44 % missed | tt, fast_hot, slow_cold | extracted core |
 | start-up, high range, at the recorded code | at most 50 us | 37.4 and 36.1 us, 74.2 us missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 77.6 us at 1.62 V and 57.6 us at 1.8 V, missed, no value at 1.98 V | slow_cold supplies at 85 C | extracted core |
+| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 77.6 us at 1.62 V and 57.6 us at 1.8 V, missed, and missed at 1.98 V as well, where the trim command gives no figure because its low-range run loses its tone | slow_cold supplies at 85 C | extracted core |
 | start-up, low range, at the recorded code | at most 200 us | 153.9 us | fast_hot | extracted core |
 | envelope ripple | at most 2 % | 0.20 % | fast_hot | extracted core |
 | supply current, high range | at most 300 uA | 218.6 uA | tt | extracted core |
