@@ -384,6 +384,13 @@ The second table lists the cases found by simulating the first cut.
        not mended.
      - thd_low_low_supply, thd_low_supply
      - met: 1.90, 1.89 and 1.88 % (CI run of f573a3a)
+   * - R18
+     - Released at the park on the slow process at 1.98 V and -40 C, the
+       high range relaxed through clipped overshoots.
+     - lesser
+     - 200 mV release step, capped clip pull.
+     - startup_high_slow_top_supply
+     - met: 41.1 us (osc bench on this change)
 
 4 Departures from the plan
 ==========================
@@ -403,7 +410,10 @@ above vcm_q, because the detector reads 7 % low at 1 MHz and 2 % low at
 Three parts have no place in the plan. Continuous-time clip paths pull the
 gate when OUT's crest or trough passes 150 % of the target (120 % for the
 crest on the high range), because sampled crests misread in gm1
-compression and could not bring the first overshoot down. An upward fast
+compression and could not bring the first overshoot down. The crest clip's
+pull on the high range is capped near 0.5 uA, and the integrator's lower
+plate moves from VREF to the R1b tap when the high range is released, so the
+loop starts about 200 mV below the park. An upward fast
 path on the high range raises the gate once the tone falls about a third
 short. Missing-crest timers close both switches when no crest has come for
 about 10 us, so a lost crest cannot freeze the held level. On the low range

@@ -417,9 +417,36 @@ block by block. The runs named are the block benches at the corner given.
     always moves the preset in proportion to the park, which runs from 0.68
     to 1.05 V, while the distance to the settled gate stays near 270 mV, so
     no one share suits both the slow process at 27 C and the fast process at
-    85 C. A drop that does not follow the park needs a capacitor left on a
-    DC node, which changes the gate's share of the drain-source swing on the
-    high range, and it is not tried yet.
+    85 C. Item 43 takes a drop that does not follow the park from the
+    integrator's own lower plate.
+43. On the slow process at 1.98 V and -40 C the high range settled late at
+    the nominal code. A harness with CMOS gates on the control pins took
+    52.4 us there, and the project's osc deck on a03b618 took 44.7 us (48.8
+    us with two inverters on EN, HOLD and RANGE in a scratch copy of the
+    harness). Its envelope showed the cause. Released at the park, 0.68 V,
+    with the integrator's settled level at 0.41 V, the tone overshot to
+    twice the target, the high-range clip pulled the gate to VSS, the tone
+    collapsed, and the upward fast path raised the integrator toward the
+    park again, four or five times over. At code 0 the same corner took
+    84.2 us. Two changes failed alone, each in scratch runs of the osc deck.
+    A release step, which moves the integrator's lower plate from VREF to
+    the R1b tap on release and so starts the loop about 200 mV below the
+    park at every corner, gave 15.4 us at ss 1.62 V 85 C, code 124, 30.8 us
+    at tt 1.62 V 85 C and 41.7 us at the corner above, but at ss 1.8 V 27 C,
+    code 0, the first clip pulled the gate to VSS, the tone fell to 4 mV,
+    the crest comparator stopped and the held level stayed 9 mV under the
+    replica until the missing-crest timers ran out 10 us later, and the tone
+    squegged. A cap of 0.3 uA on the clip's pull alone gave 49.5 us at the
+    corner above and 80.8 us at ss 1.62 V 85 C, code 124. Both together,
+    with the pull capped near 0.5 uA, gave 41.1 us at the corner above
+    (41.7 us with the inverters), 44.1 us at its code 0, 34.8 us at ss 1.8 V
+    27 C, code 0, 39.5 us at ss 1.62 V 85 C, code 124, 30.8 us at tt 1.62 V
+    85 C, 21.6 us at ff 1.98 V 85 C, code 5, and 22.7 to 32.4 us over the
+    ten mismatch samples at tt, with 27.9 % target-step overshoot at
+    fast_hot (sign-off simulations of the osc and agcstep benches on the
+    netlist of this change). The slow process's recorded code 124 at 27 C
+    still takes 51.0 us, where the envelope sits near 150 mV and the error
+    amplifier carries the gate down at about 1 mV/us.
 
 7 Benches
 =========

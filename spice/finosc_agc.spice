@@ -224,7 +224,8 @@ xfdsw     integ    rangeb   fdout    VSS      sky130_fd_pr__nfet_01v8     w=1   
 * OUTQ's mean moves, so the held levels cannot bring the tone down from
 * there. This path acts within the cycle on both ranges, limits the first
 * overshoot and is dead around the settled tone, 15 mV below its threshold.
-* On the high range it pulls the gate itself. On the low range it drains the
+* On the high range it pulls the gate itself, up to about 0.5 uA, which
+* lowers it some 275 mV below the integrator. On the low range it drains the
 * integrator alone, because a share through the series resistor moved the
 * gate faster than the envelope could answer and the tone squegged. The
 * low-range drain is the whole excess. With a third of it the slow_cold
@@ -237,6 +238,11 @@ xfdsw     integ    rangeb   fdout    VSS      sky130_fd_pr__nfet_01v8     w=1   
 * tone squegged. The low range keeps the 150 % threshold, because at 120 %
 * its drain ran on after the first overshoot and the tone fell to a fifth
 * of the target before it recovered.
+* The high-range pull is capped by a cascode from pkfeed. Uncapped, each
+* overshoot pulled the gate to VSS, the tone fell to a few millivolts, the
+* crest comparator stopped and the held level went stale until the
+* missing-crest timers ran out, and at code 0 on the slow process the tone
+* squegged.
 * The crest side's diode and its copies are 8/1. A 2/2 diode needed 1.06 V
 * at slow_cold and left xcliptap 30 mV, so that side passed a seventh of
 * its excess and the low-range tone sat in compression for 250 us.
@@ -272,7 +278,8 @@ xcliplofs clipdl   rangeb   clipofhl VDD      sky130_fd_pr__pfet_01v8     w=0.42
 xclippl   clipdl   clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ takes the excess only
 xclipcopl clipn    clipdl   VDD      VDD      sky130_fd_pr__pfet_01v8     w=2    l=2    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ adds to the crest side
 xclipn    clipn    clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xclipout  cliphs   clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3 mult=3 $ 12 times the excess on the high range
+xclipout  clipcap  clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=3 mult=3 $ 12 times the excess on the high range
+xclipcap  cliphs   pkfeed   clipcap  VSS      sky130_fd_pr__nfet_01v8     w=1.6  l=2    nf=1 ad=0.464 as=0.464 pd=3.78  ps=3.78           $ 3.8 times pkfeed, caps the pull near 0.5 uA
 xcliphsw  gate     RANGE    cliphs   VSS      sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58           $ into the gate, within a cycle
 xclipoutl drainmid clipn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ the whole excess on the low range
 xdraincap cliplo   pkfeed   drainmid VSS      sky130_fd_pr__nfet_01v8     w=0.7  l=2    nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98           $ caps the drain near 0.8 of pkfeed
@@ -307,7 +314,7 @@ xrpa      gate     rpmid    VSS      sky130_fd_pr__res_high_po   w=0.35 l=550   
 xrpb      rpmid    integ    VSS      sky130_fd_pr__res_high_po   w=0.35 l=1850                                                          $ 1.85 Mohm more on the low range
 xrpn      rpmid    RANGE    integ    VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ shorts xrpb on the high range
 xrpp      rpmid    rangeb   integ    VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xintcap   integ    R1TAP    sky130_fd_pr__cap_mim_m3_1  w=84 l=84                                                                      $ 14 pF, zero at 130 krad/s high and 30 krad/s low
+xintcap   integ    intbot   sky130_fd_pr__cap_mim_m3_1  w=84 l=84                                                                      $ 14 pF, zero at 130 krad/s high and 30 krad/s low
 
 * The park is one triode finger at 130 nA with its source 100 mV above vcm,
 * so the parked triode sits 100 mV beyond the diode level of its own
@@ -329,6 +336,24 @@ xclamphld clamphld HOLDI    VSS      VSS      sky130_fd_pr__nfet_01v8     w=1   
 xclampup  clamprun faup     VSS      VSS      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ and while the fast path raises the gate
 
 xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ about 10 uA while held
+
+* Release step. The integrator's lower plate sits on VREF while held on the
+* high range and on the R1b tap otherwise, so the loop is released VREF less
+* vcm, about 200 mV, below the park at every corner. Released at the park,
+* the integrator lay 255 to 290 mV above its settled level, and the tone
+* relaxed through four or five clipped overshoots while it crept down. A
+* step that follows the park, whose level runs from 0.68 to 1.05 V, started
+* the fast process at 85 C under its settled gate.
+xbotrunn  intbot   stepn    R1TAP    VSS      sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ wide, so the integrator keeps the tap's swing
+xbotrunp  intbot   stepb    R1TAP    VDD      sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xbotrefn  intbot   stepb    VREF     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xbotrefp  intbot   stepn    VREF     VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xstnandn1 stepn    HOLDI    stnand   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ stepn = not (HOLDI and RANGE)
+xstnandn2 stnand   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstnandp1 stepn    HOLDI    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstnandp2 stepn    RANGE    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstinvn   stepb    stepn    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xstinvp   stepb    stepn    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------------------
 * Triode and gate network

@@ -79,7 +79,10 @@ each transconductor to its buffer.
 The loop starts every die from growth and only adds loss. While held, the
 triode gate is parked 100 mV beyond the diode level of one of its own
 fingers at 130 nA, so the parked triode adds almost nothing at Z1 and the
-tone grows on release at every corner. A source follower at 4 uA tracks OUT
+tone grows on release at every corner. On the high range the integrator's
+lower plate sits on VREF while held and moves to the R1b tap on release, so
+the loop starts about 200 mV (VREF less vcm) below the park, nearer its
+settled level, at every corner. A source follower at 4 uA tracks OUT
 through a 5 pF coupling capacitor. Its track capacitor follows it from
 trough to crest, and from crest to trough the crest is handed to a 0.5 pF
 transfer capacitor at the gate of the error amplifier. The crest instants
@@ -97,6 +100,8 @@ integrator, which makes it proportional plus integral. The gate is clamped
 between its park and VSS. Two continuous-time clip paths act within a cycle
 when OUT's crest or trough passes 150 % of the target (120 % for the crest
 on the high range), because sampled crests misread once gm1 compresses.
+On the high range the crest clip pulls the gate itself, by at most about
+0.5 uA, so that an overshoot cannot take the gate to VSS and stop the tone.
 Missing-crest timers close both switches if no crest has come for about
 10 us. On the low range the clip drains the whole excess into the integrator
 under a cascode cap, either clip side raises a flag that mutes the
@@ -276,8 +281,9 @@ open list in `signoff/pending`, and SIGNOFF FAIL means that one is not.
 
 At enable the bias settles within 1 us and holds the core for a further
 3 us. While held, Z1 is tied to vcm, Z2 to the kick level 50 mV above vcm_q
-and the triode gate to its park. On release the tone grows from the full
-excess conductance of gm1 over R1 and overshoots, and the clip paths and the
+and the triode gate to its park. On release the high-range integrator steps
+about 200 mV down, the tone grows from nearly the full excess conductance of
+gm1 over R1 and overshoots, and the clip paths and the
 error amplifier bring it to the target, as the curve below shows. A range
 change must be held. The benches hold for 1.5 us on each side of it, 96
 cycles of the 32 MHz control clock in all, which is the hold that
