@@ -390,7 +390,7 @@ The second table lists the cases found by simulating the first cut.
      - lesser
      - 200 mV release step, capped clip pull.
      - startup_high_slow_top_supply
-     - met: 41.1 us (osc bench on this change)
+     - met: 40.0 us (osc bench on this loop)
 
 4 Departures from the plan
 ==========================

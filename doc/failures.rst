@@ -438,15 +438,24 @@ block by block. The runs named are the block benches at the corner given.
     replica until the missing-crest timers ran out 10 us later, and the tone
     squegged. A cap of 0.3 uA on the clip's pull alone gave 49.5 us at the
     corner above and 80.8 us at ss 1.62 V 85 C, code 124. Both together,
-    with the pull capped near 0.5 uA, gave 41.1 us at the corner above
-    (41.7 us with the inverters), 44.1 us at its code 0, 34.8 us at ss 1.8 V
-    27 C, code 0, 39.5 us at ss 1.62 V 85 C, code 124, 30.8 us at tt 1.62 V
-    85 C, 21.6 us at ff 1.98 V 85 C, code 5, and 22.7 to 32.4 us over the
-    ten mismatch samples at tt, with 27.9 % target-step overshoot at
-    fast_hot (sign-off simulations of the osc and agcstep benches on the
-    netlist of this change). The slow process's recorded code 124 at 27 C
-    still takes 51.0 us, where the envelope sits near 150 mV and the error
-    amplifier carries the gate down at about 1 mV/us.
+    with the pull capped near 0.5 uA, gave 40.0 us at the corner above,
+    34.8 us at ss 1.8 V 27 C, code 0, 39.5 us at ss 1.62 V 85 C, code 124,
+    30.8 us at tt 1.62 V 85 C and 21.6 us at ff 1.98 V 85 C, code 5 (sign-off
+    simulations of the osc bench on the present loop). The slow process's recorded code 124 at 27 C still takes
+    51.0 us, where the envelope sits near 150 mV and the error amplifier
+    carries the gate down at about 1 mV/us.
+44. The low range at fast_hot, 85 C and code 5 overshoots to 350 mV after
+    enable, dies to under 1 mV for about 80 us and then regrows. Its
+    start-up in the trim command was 153.9 us in the CI run of f573a3a and
+    206.1 us, over the 200 us limit, in the CI run of 4a4734b, whose only
+    change that the low range sees is a pair of switches at the
+    integrator's lower plate that stay still there. Reruns of that trim
+    deck with the sign-off's ngspice settings gave 202.0
+    to 206.1 us with the nfet of that transmission gate and 149.8 to 153.9
+    us without it, so the figure follows how deep the dead tone falls, which
+    moves with any change to the netlist. The VREF switch is now a lone
+    pfet, which passes VREF's 1.2 V at every supply, and the trim deck gives
+    153.9 us again. The squeg on the low range is not mended.
 
 7 Benches
 =========

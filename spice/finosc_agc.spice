@@ -346,8 +346,7 @@ xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 * the fast process at 85 C under its settled gate.
 xbotrunn  intbot   stepn    R1TAP    VSS      sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ wide, so the integrator keeps the tap's swing
 xbotrunp  intbot   stepb    R1TAP    VDD      sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xbotrefn  intbot   stepb    VREF     VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xbotrefp  intbot   stepn    VREF     VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xbotref   intbot   stepn    VREF     VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a pfet alone passes VREF
 xstnandn1 stepn    HOLDI    stnand   VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42           $ stepn = not (HOLDI and RANGE)
 xstnandn2 stnand   RANGE    VSS      VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xstnandp1 stepn    HOLDI    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
