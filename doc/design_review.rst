@@ -370,12 +370,12 @@ The second table lists the cases found by simulating the first cut.
      - High-range start-up took 51 to 90 us at 1.62 V and hot and at the
        slow process's recorded codes.
      - serious
-     - Transmission-gate preset of qref. The amplifier's slew is not
-       mended.
+     - Transmission-gate preset of qref, and since R18 a release step
+       and capped clip pull.
      - startup_trimmed, startup_trimmed_slow, startup_high_low_supply
-     - open: 50.4 to 77.6 us (CI run of f573a3a); a share capacitor
-       release preset (0c4649a) took fast_hot's trimmed start-up to
-       56.4 us and was taken out
+     - met at tt 1.62 V 85 C (30.8 us); open at the slow process's code
+       124 at 27 C (51.0 us) and at 1.98 V, where the trim command gives
+       no figure (CI run of ad08c4a)
    * - R17
      - THD missed 2 % at 1.62 V with typical and fast process, because
        gm1's output cascode and mirror ran out of headroom.
@@ -383,14 +383,14 @@ The second table lists the cases found by simulating the first cut.
      - Wider gm1 mirror and cascodes. gm2's supply-dependent offset is
        not mended.
      - thd_low_low_supply, thd_low_supply
-     - met: 1.90, 1.89 and 1.88 % (CI run of f573a3a)
+     - met: 1.90, 1.89 and 1.87 % (CI run of ad08c4a)
    * - R18
      - Released at the park on the slow process at 1.98 V and -40 C, the
        high range relaxed through clipped overshoots.
      - lesser
      - 200 mV release step, capped clip pull.
      - startup_high_slow_top_supply
-     - met: 40.0 us (osc bench on this loop)
+     - met: 40.0 us (CI run of ad08c4a)
 
 4 Departures from the plan
 ==========================

@@ -127,7 +127,7 @@ extracted netlists into m=N mult=N lines for the whole-circuit benches.
 ## 6 Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit f573a3a with an empty HOME, at the corners tt (1.8 V, 27 C),
+of commit ad08c4a with an empty HOME, at the corners tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low), with ten fixed-seed mismatch samples where a row
 asks for them. The whole-circuit benches (osc, range, rangeswitch, agcstep,
@@ -141,63 +141,65 @@ or the corner that failed, as listed in the following table.
 |---|---|---|---|---|
 | untrimmed frequency at the nominal code, tt | 0.90 to 1.10 MHz | 1.003 MHz | tt | extracted core |
 | untrimmed frequency over corners | 0.70 to 1.40 MHz | 0.795 to 1.246 MHz | slow_cold, fast_hot | extracted core |
-| trimmed error at 27 C | +-1 % | -0.181 %, 0.062 % and 0.107 % at codes 54, 124 and 5 | tt | extracted core |
+| trimmed error at 27 C | +-1 % | -0.187 %, 0.119 % and 0.085 % at codes 54, 124 and 5 | tt | extracted core |
 | drift from 27 C, trimmed | +-4 % | -3.22 % | tt | extracted core |
 | trim span f(127)/f(0) | at least 1.667 | 1.687 | fast_hot | DAC schematic |
 | largest trim step | at most 0.8 % | 0.745 %, 0.766 % under mismatch | slow_cold | DAC schematic |
 | least trim step under mismatch | at least 0.1 % | 0.241 % | fast_hot | DAC schematic |
-| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2505 to 0.2541 | slow_cold, fast_hot | extracted core |
-| range ratio under mismatch | each sample in limits | 0.2503 to 0.2535 in 9 samples, 1 without a tone | tt | extracted core |
-| amplitude, high range | 90 to 110 mV | 102.4 to 105.3 mV | fast_hot | extracted core |
-| amplitude, high range, under mismatch | each sample in limits | 101.8 to 106.5 mV | tt | extracted core |
-| amplitude, low range | 90 to 110 mV | 99.7 to 101.9 mV | slow_cold | extracted core |
-| amplitude, low range, under mismatch | each sample in limits | 98.1 to 106.6 mV in 9 samples, 1 without a tone | tt | extracted core |
-| THD, high range | at most 2 % | 1.62 % | fast_hot | extracted core |
-| THD, high range, stretch goal | at most 0.5 % | 1.25 to 1.62 %, missed | every corner | extracted core |
-| THD, low range | at most 2 % | 1.41 and 1.21 %, 2.95 % missed | tt, fast_hot, slow_cold | extracted core |
+| range ratio at the nominal code | 0.2425 to 0.2575 | 0.2504 to 0.2541 | slow_cold, fast_hot | extracted core |
+| range ratio under mismatch | each sample in limits | 0.2505 to 0.2537 in 9 samples, 1 without a tone | tt | extracted core |
+| amplitude, high range | 90 to 110 mV | 102.3 to 105.2 mV | fast_hot | extracted core |
+| amplitude, high range, under mismatch | each sample in limits | 102.3 to 106.7 mV | tt | extracted core |
+| amplitude, low range | 90 to 110 mV | 99.7 to 102.4 mV | slow_cold | extracted core |
+| amplitude, low range, under mismatch | each sample in limits | 99.9 to 106.1 mV in 9 samples, 1 without a tone | tt | extracted core |
+| THD, high range | at most 2 % | 1.61 % | fast_hot | extracted core |
+| THD, high range, stretch goal | at most 0.5 % | 1.24 to 1.61 %, missed | every corner | extracted core |
+| THD, low range | at most 2 % | 1.41 and 1.21 %, 3.03 % missed | tt, fast_hot, slow_cold | extracted core |
 | THD, low range, tt at 1.62 V, 27 and 85 C | at most 2 % | 1.90 and 1.89 % | tt | extracted core |
-| THD, high range, fast process at 1.62 V and 85 C | at most 2 % | 1.88 % | fast_hot | extracted core |
-| start-up, high range | at most 50 us | 44.4 us | slow_cold | extracted core |
-| start-up, high range, tt at 1.62 V and 85 C | at most 50 us | 50.4 us, missed | tt | extracted core |
-| start-up, low range | at most 200 us | 150.8 us | slow_cold | extracted core |
-| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2511 to 0.2540 | slow_cold, fast_hot | extracted core |
-| amplitude, high range, at the recorded code | 90 to 110 mV | 103.4 to 107.4 mV | slow_cold | extracted core |
-| amplitude, low range, at the recorded code | 90 to 110 mV | 100.8 to 102.4 mV | slow_cold | extracted core |
-| THD, high range, at the recorded code | at most 2 % | 1.45 % | fast_hot | extracted core |
-| THD, low range, at the recorded code | at most 2 % | 1.41 and 1.69 %, 2.44 % missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range, at the recorded code | at most 50 us | 37.4 and 36.1 us, 74.2 us missed | tt, fast_hot, slow_cold | extracted core |
-| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 77.6 us at 1.62 V and 57.6 us at 1.8 V, missed, and missed at 1.98 V as well, where the trim command gives no figure because its low-range run loses its tone | slow_cold supplies at 85 C | extracted core |
-| start-up, low range, at the recorded code | at most 200 us | 153.9 us | fast_hot | extracted core |
-| envelope ripple | at most 2 % | 0.20 % | fast_hot | extracted core |
+| THD, high range, fast process at 1.62 V and 85 C | at most 2 % | 1.87 % | fast_hot | extracted core |
+| start-up, high range | at most 50 us | 28.3 us | tt | extracted core |
+| start-up, high range, tt at 1.62 V and 85 C | at most 50 us | 30.8 us | tt | extracted core |
+| start-up, high range, slow process at 1.98 V and -40 C | at most 50 us | 40.0 us | slow_cold | extracted core |
+| start-up, low range | at most 200 us | 163.0 us | slow_cold | extracted core |
+| range ratio at the recorded code | 0.2425 to 0.2575 | 0.2509 to 0.2540 | slow_cold, fast_hot | extracted core |
+| amplitude, high range, at the recorded code | 90 to 110 mV | 103.5 to 105.8 mV | slow_cold | extracted core |
+| amplitude, low range, at the recorded code | 90 to 110 mV | 101.2 to 103.5 mV | slow_cold | extracted core |
+| THD, high range, at the recorded code | at most 2 % | 1.46 % | fast_hot | extracted core |
+| THD, low range, at the recorded code | at most 2 % | 1.41 and 1.70 %, 2.52 % missed | tt, fast_hot, slow_cold | extracted core |
+| start-up, high range, at the recorded code | at most 50 us | 28.4 and 23.4 us, 51.0 us missed | tt, fast_hot, slow_cold | extracted core |
+| start-up, high range, slow process, recorded code held at 85 C | at most 50 us | 51.0 us at 1.62 V (its 27 C run) and 47.2 us at 1.8 V, missed, and no figure at 1.98 V, where the trim command's low-range run loses its tone | slow_cold supplies at 85 C | extracted core |
+| start-up, low range, at the recorded code | at most 200 us | 166.7 us | slow_cold | extracted core |
+| envelope ripple | at most 2 % | 0.29 % | fast_hot | extracted core |
 | supply current, high range | at most 300 uA | 218.6 uA | tt | extracted core |
 | supply pushing | +-13.9 %/V | 9.19 %/V | tt | extracted core |
-| least tail voltage | at least 150 mV | 193.1 and 220.7 mV, 126.6 mV missed | tt, fast_hot, slow_cold | extracted core |
+| least tail voltage | at least 150 mV | 192.9 and 220.7 mV, 126.8 mV missed | tt, fast_hot, slow_cold | extracted core |
 | phase margin, output, core and vcm buffers | at least 45 deg | 57.9, 54.4 and 60.3 deg | fast_hot, fast_hot, tt | core buffer extracted |
 | core buffer lag at 1 MHz | at most 3 deg | 2.67 deg | slow_cold | extracted |
 | gm1 HD3 at 224 mV | at most 0.15 % | 0.142 % | fast_hot | extracted |
 | gm2 describing function | at least 0.95 | 0.9505 | slow_cold | extracted |
 | triode span at Z1 | at least 30 uS | 31.7 uS | slow_cold | schematic |
 | settled triode gate place, high and low range | 0.05 to 0.75 | 0.262 to 0.381 and 0.184 to 0.330 | fast_hot, slow_cold | extracted core |
-| target step overshoot, high and low range | at most 30 % | 26.8 % and 3.2 % | fast_hot, tt | extracted core |
-| target step settling, high and low range | at most 50 and 200 us | 18.5 and 91.4 us | slow_cold, tt | extracted core |
-| second and third harmonic on vcm, low range | at most 0.2 mV | 0.118 and 0.074 mV | fast_hot, slow_cold | extracted core |
+| target step overshoot, high and low range | at most 30 % | 27.9 % and 3.2 % | slow_cold, tt | extracted core |
+| target step settling, high and low range | at most 50 and 200 us | 19.1 and 91.4 us | slow_cold, tt | extracted core |
+| second and third harmonic on vcm, low range | at most 0.2 mV | 0.118 and 0.073 mV | fast_hot, slow_cold | extracted core |
 | harmonics on vcm, vcm buffer alone | at most 0.2 mV | 0.080 mV | fast_hot, slow_cold | schematic |
-| settling after a range change, high to low | at most 200 us | 142.1 us | slow_cold | extracted core |
-| settling after a range change, low to high | at most 50 us | 44.2 us | slow_cold | extracted core |
-| OUT off its mean at the end of a range-change hold | at most 10 mV | 21.4 to 138.3 mV, missed | slow_cold | extracted core |
+| settling after a range change, high to low | at most 200 us | 128.2 us | slow_cold | extracted core |
+| settling after a range change, low to high | at most 50 us | 31.7 us | slow_cold | extracted core |
+| OUT off its mean at the end of a range-change hold | at most 10 mV | 21.6 to 127.0 mV, missed | slow_cold | extracted core |
 | bias start-up | at most 10 us | 0.99 us | slow_cold | schematic |
 
 The open items, each with its reason, are listed in `signoff/pending`, which
 CI prints. The low range's THD misses at slow_cold, where the triode works
 near weak inversion and gm2's offset, which follows the supply, puts a DC
 voltage across it. The DIBA2 core buffer's tail falls to 126.6 mV at the
-trough of the high-range tone there. The high range settles too slowly
-at 1.62 V and 85 C and at the codes that the slow process records, because
-after the first overshoot the error amplifier carries the triode gate down
-from its park at about 2 mV/us. At 1.98 V and 85 C on the slow process the
-low range at the recorded code rises to about 350 mV and then loses its
-tone, so the trim command gives no value there. One low-range mismatch sample at
-tt loses its tone, and the state of OUT after a range-change hold is missed.
+trough of the high-range tone there. At the code that the slow process
+records at 1.62 V the high range settles 1 us late at 27 C, where the
+envelope sits near 150 mV after the first overshoot and the error amplifier
+carries the triode gate down at about 1 mV/us. At 1.98 V and 85 C on the
+slow process the low range at the recorded code loses its tone, so the trim
+command gives no figure there, although the high range at that code starts
+in 45.6 us (osc bench on this loop). One low-range mismatch sample at tt
+loses its tone, and the state of OUT after a range-change hold is missed.
 The control logic, the behavioural model and two of the planted faults are
 not built yet.
 
@@ -245,8 +247,8 @@ with every block as schematic, before the loop's last changes.
 | vcmbuf | harmonics, DC load and recovery | 11 |
 | gm1, buf, stab, bias | block transients and AC | 3 to 7 each |
 
-CI on a clean clone of commit f573a3a, with an empty HOME and the machine
-otherwise idle, took 76 minutes and ended with SIGNOFF OPEN for finosc and
+CI on a clean clone of commit ad08c4a, with an empty HOME and the machine
+otherwise idle, took 62 minutes and ended with SIGNOFF OPEN for finosc and
 SIGNOFF PASS for the four drawn blocks, and it gave section 6. Its trim
 bench also ran the slow process at 85 C at each of the three supplies
 beside the other benches.
@@ -288,7 +290,7 @@ error amplifier bring it to the target, as the curve below shows. A range
 change must be held. The benches hold for 1.5 us on each side of it, 96
 cycles of the 32 MHz control clock in all, which is the hold that
 finosc_ctrl will give. The hold switches kick vcm and the kick level by
-charge sharing, and OUT is still 20.6 to 138.8 mV from its settled mean at the end of
+charge sharing, and OUT is still 21.6 to 127.0 mV from its settled mean at the end of
 that hold, against the 10 mV of the switch_hold_parked row.
 
 ![High range from enable at tt](doc/plots/startup_high.png)
@@ -298,7 +300,7 @@ that hold, against the 10 mV of the switch_hold_parked row.
 ![Trim law at three corners](doc/plots/trim_law.png)
 
 The plots are generated by `doc/plots/make_plots.py` from the sign-off run
-of commit 567644c.
+of commit ad08c4a.
 
 ## 10 Supply pushing
 
