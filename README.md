@@ -191,7 +191,7 @@ or the corner that failed, as listed in the following table.
 The open items, each with its reason, are listed in `signoff/pending`, which
 CI prints. The low range's THD misses at slow_cold, where the triode works
 near weak inversion and gm2's offset, which follows the supply, puts a DC
-voltage across it. The DIBA2 core buffer's tail falls to 126.6 mV at the
+voltage across it. The DIBA2 core buffer's tail falls to 126.8 mV at the
 trough of the high-range tone there. At the code that the slow process
 records at 1.62 V the high range settles 1 us late at 27 C, where the
 envelope sits near 150 mV after the first overshoot and the error amplifier
