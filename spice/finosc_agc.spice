@@ -224,8 +224,7 @@ xfdsw     integ    rangeb   fdout    VSS      sky130_fd_pr__nfet_01v8     w=1   
 * OUTQ's mean moves, so the held levels cannot bring the tone down from
 * there. This path acts within the cycle on both ranges, limits the first
 * overshoot and is dead around the settled tone, 15 mV below its threshold.
-* On the high range it pulls the gate itself, up to about 0.5 uA, which
-* lowers it some 275 mV below the integrator. On the low range it drains the
+* On the high range it pulls the gate itself. On the low range it drains the
 * integrator alone, because a share through the series resistor moved the
 * gate faster than the envelope could answer and the tone squegged. The
 * low-range drain is the whole excess. With a third of it the slow_cold
@@ -238,11 +237,10 @@ xfdsw     integ    rangeb   fdout    VSS      sky130_fd_pr__nfet_01v8     w=1   
 * tone squegged. The low range keeps the 150 % threshold, because at 120 %
 * its drain ran on after the first overshoot and the tone fell to a fifth
 * of the target before it recovered.
-* The high-range pull is capped by a cascode from pkfeed. Uncapped, each
-* overshoot pulled the gate to VSS, the tone fell to a few millivolts, the
-* crest comparator stopped and the held level went stale until the
-* missing-crest timers ran out, and at code 0 on the slow process the tone
-* squegged.
+* The high-range pull is capped near 0.5 uA, some 275 mV below the
+* integrator, by a cascode from pkfeed. A pull to VSS drops the tone to a few
+* millivolts, where the crest comparator stops and the held level goes stale
+* until the missing-crest timers run out.
 * The crest side's diode and its copies are 8/1. A 2/2 diode needed 1.06 V
 * at slow_cold and left xcliptap 30 mV, so that side passed a seventh of
 * its excess and the low-range tone sat in compression for 250 us.
@@ -339,11 +337,9 @@ xholdup   integ    HOLDB    VDD      VDD      sky130_fd_pr__pfet_01v8     w=0.42
 
 * Release step. The integrator's lower plate sits on VREF while held on the
 * high range and on the R1b tap otherwise, so the loop is released VREF less
-* vcm, about 200 mV, below the park at every corner. Released at the park,
-* the integrator lay 255 to 290 mV above its settled level, and the tone
-* relaxed through four or five clipped overshoots while it crept down. A
-* step that follows the park, whose level runs from 0.68 to 1.05 V, started
-* the fast process at 85 C under its settled gate.
+* vcm, about 200 mV, below the park at every corner, where its settled level
+* lies 255 to 290 mV below. The step is a voltage, not a share of the park,
+* because the park runs from 0.68 to 1.05 V over the corners.
 xbotrunn  intbot   stepn    R1TAP    VSS      sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58           $ wide, so the integrator keeps the tap's swing
 xbotrunp  intbot   stepb    R1TAP    VDD      sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xbotref   intbot   stepn    VREF     VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58           $ a pfet alone passes VREF

@@ -198,7 +198,7 @@ envelope sits near 150 mV after the first overshoot and the error amplifier
 carries the triode gate down at about 1 mV/us. At 1.98 V and 85 C on the
 slow process the low range at the recorded code loses its tone, so the trim
 command gives no figure there, although the high range at that code starts
-in 45.6 us (osc bench on this loop). One low-range mismatch sample at tt
+in 45.6 us (osc bench, run by itself on ad08c4a). One low-range mismatch sample at tt
 loses its tone, and the state of OUT after a range-change hold is missed.
 The control logic, the behavioural model and two of the planted faults are
 not built yet.
